@@ -1,0 +1,155 @@
+#!/usr/bin/env python3
+"""Figures of the mixer, compression, lo_drive and whole benches from the waveforms that their decks write."""
+
+import math
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import measure  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+IF_HZ = 0.5e9
+RF_HZ = 122.5e9
+SETTLED = (73e-9, 77e-9)  # two IF periods, 3 ns after the LO and RF start
+
+
+def stimulus(folder, name):
+    """The source amplitudes that a deck wrote, as {name: volts}."""
+    path = folder / name
+    if not path.is_file():
+        raise MeasureError(f"{path} is missing")
+    found = {}
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if len(words) != 2:
+            raise MeasureError(f"{path}: can't read '{line}'")
+        try:
+            found[words[0]] = float(words[1])
+        except ValueError:
+            raise MeasureError(f"{path}: '{words[1]}' is not a number") from None
+    return found
+
+
+def conversion(folder, data_file, stimulus_file):
+    """Gain in dB and the IF, RF base and buffer input amplitudes of one settled run."""
+    data = measure.read_wrdata(folder / data_file, ["if", "rf_base", "buffer_in"])
+    available = stimulus(folder, stimulus_file)["arf"]
+    time = data["time"]
+    if_amplitude = measure.amplitude(time, data["if"], IF_HZ, *SETTLED)
+    return {
+        "gain_db": measure.db(if_amplitude / available),
+        "rf_base_mv": 1e3 * measure.amplitude(time, data["rf_base"], RF_HZ, *SETTLED),
+        "buffer_in_mv": 1e3 * measure.amplitude(time, data["buffer_in"], IF_HZ, *SETTLED),
+    }
+
+
+def mixer(folder):
+    return conversion(folder, "mixer.txt", "stimulus.txt")
+
+
+def compression(folder):
+    small = conversion(folder, "small.txt", "small_stimulus.txt")
+    large = conversion(folder, "large.txt", "large_stimulus.txt")
+    return {"gain_small_db": small["gain_db"], "gain_large_db": large["gain_db"],
+            "delta_db": small["gain_db"] - large["gain_db"],
+            "buffer_in_mv": large["buffer_in_mv"], "rf_base_mv": large["rf_base_mv"]}
+
+
+def lo_drive(folder):
+    full = conversion(folder, "full.txt", "stimulus.txt")
+    half = conversion(folder, "half.txt", "stimulus.txt")
+    return {"gain_full_db": full["gain_db"], "gain_half_db": half["gain_db"], "drop_db": full["gain_db"] - half["gain_db"]}
+
+
+BOLTZMANN = 1.380649e-23
+REFERENCE_KELVIN = 290.0
+SOURCE_OHMS = 100.0
+
+
+def noise(folder):
+    """Double-sideband noise figure from the output noise of the four held states and the transient gain."""
+    gain = conversion(folder, "mixer.txt", "stimulus.txt")["gain_db"]
+    path = folder / "noise.txt"
+    if not path.is_file():
+        raise MeasureError(f"{path} is missing")
+    densities = []
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if len(words) != 2 or words[0] != "density":
+            raise MeasureError(f"{path}: can't read '{line}'")
+        try:
+            densities.append(float(words[1]))
+        except ValueError:
+            raise MeasureError(f"{path}: '{words[1]}' is not a number") from None
+    if len(densities) != 4:
+        raise MeasureError(f"{path} holds {len(densities)} switching states, not 4")
+    output = sum(density ** 2 for density in densities) / 4
+    source = 2 * 10 ** (gain / 10) * BOLTZMANN * REFERENCE_KELVIN * SOURCE_OHMS
+    return {"gain_db": gain, "output_nv": 1e9 * output ** 0.5, "nf_dsb_db": 10 * math.log10(output / source)}
+
+
+# WHOLE BENCH
+
+RELEASE = 103e-9       # reset released on a falling clock edge
+PERIOD = 2e-9
+BEFORE = (102e-9, 103e-9)
+AFTER = (136e-9, 137e-9)
+LEAKAGE = (137e-9, 139e-9)
+GAIN = (141e-9, 145e-9)
+
+
+def rising_edges(time, value, threshold):
+    """Times where value crosses threshold upwards, interpolated."""
+    above = value > threshold
+    index = (~above[:-1] & above[1:]).nonzero()[0]
+    left, right = value[index], value[index + 1]
+    return time[index] + (threshold - left) / (right - left) * (time[index + 1] - time[index])
+
+
+def cycles_to_done(time, clock, done, threshold, release):
+    """Rising clock edges from release up to and including the one that raised done."""
+    finished = rising_edges(time, done, threshold)
+    finished = finished[finished > release]
+    if not len(finished):
+        raise MeasureError("done never rose after reset release")
+    edges = rising_edges(time, clock, threshold)
+    return int(((edges > release) & (edges <= finished[0])).sum())
+
+
+def whole(folder):
+    data = measure.read_wrdata(folder / "whole.txt", ["if", "supply", "clock", "done"])
+    levels = stimulus(folder, "stimulus.txt")
+    time, signal = data["time"], data["if"]
+    leakage = measure.phasor(time, signal, IF_HZ, *LEAKAGE)
+    wanted = measure.phasor(time, signal, IF_HZ, *GAIN) - leakage
+    return {
+        "offset_before_mv": 1e3 * abs(measure.mean(time, signal, *BEFORE)),
+        "offset_after_mv": 1e3 * abs(measure.mean(time, signal, *AFTER)),
+        "leakage_mv": 1e3 * abs(leakage),
+        "gain_db": measure.db(abs(wanted) / levels["arf"]),
+        "idd_ma": -1e3 * measure.mean(time, data["supply"], *GAIN),
+        "cal_cycles": cycles_to_done(time, data["clock"], data["done"], levels["vdd_logic"] / 2, RELEASE),
+    }
+
+
+BENCHES = {"mixer": mixer, "compression": compression, "lo_drive": lo_drive, "noise": noise, "whole": whole}
+
+
+def main():
+    if len(sys.argv) != 2 or sys.argv[1] not in BENCHES:
+        sys.exit(f"usage: post.py {'|'.join(BENCHES)}")
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        figures = BENCHES[sys.argv[1]](folder)
+    except MeasureError as error:
+        sys.exit(f"post.py {sys.argv[1]}: {error}")
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            sys.exit(f"post.py {sys.argv[1]}: {name} is not finite")
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,70 @@
+#!/usr/bin/env python3
+"""The make sim and make cal reports: benches run at one corner, with the source of every figure."""
+
+import argparse
+import sys
+from concurrent.futures import ThreadPoolExecutor
+
+import run_bench
+
+SIM_FIGURES = [
+    ("gain", "whole", "gain_db", "dB", "after calibration"),
+    ("gain at -22 dBm", "compression", "gain_large_db", "dB", "reset code"),
+    ("IF offset", "whole", "offset_after_mv", "mV", "after calibration"),
+    ("supply current", "whole", "idd_ma", "mA", "after calibration"),
+]
+CAL_FIGURES = [
+    ("code", "code", ""),
+    ("cycles", "cal_cycles", ""),
+    ("offset before trim", "offset_before_mv", "mV"),
+    ("offset after trim", "offset_after_mv", "mV"),
+]
+
+
+def run_all(benches, corner, seed=None):
+    with ThreadPoolExecutor(len(benches)) as pool:
+        futures = {bench: pool.submit(run_bench.run, bench, corner, seed) for bench in benches}
+        return {bench: run_bench.figures(future.result()[1]) for bench, future in futures.items()}
+
+
+def pick(found, bench, name):
+    if name not in found[bench]:
+        raise RuntimeError(f"the {bench} bench printed no {name}")
+    return found[bench][name]
+
+
+def sim(corner):
+    found = run_all(sorted({bench for _, bench, _, _, _ in SIM_FIGURES}), corner)
+    for label, bench, name, unit, state in SIM_FIGURES:
+        print(f"{label:<16} {pick(found, bench, name):8.2f} {unit:<3} schematic, {bench} bench, {state}, corner {corner}")
+
+
+def cal(corner, seed):
+    found = run_all(["whole"], corner, seed)
+    print(f"mismatch sample {seed}, corner {corner}, schematic, whole bench")
+    for label, name, unit in CAL_FIGURES:
+        value = pick(found, "whole", name)
+        print(f"{label:<19} {value:8.2f} {unit}" if unit else f"{label:<19} {value:8.0f}")
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("job", choices=["sim", "cal"])
+    parser.add_argument("--corner", default="typical")
+    parser.add_argument("--seed", default="")
+    args = parser.parse_args()
+    try:
+        if args.corner not in run_bench.corners():
+            raise run_bench.UsageError(f"unknown corner '{args.corner}'; the corners are {', '.join(run_bench.corners())}")
+        if args.job == "sim":
+            sim(args.corner)
+        else:
+            if not args.seed.isdigit() or int(args.seed) < 1:
+                raise run_bench.UsageError(f"SEED must be a whole number of 1 or more, not '{args.seed}'")
+            cal(args.corner, int(args.seed))
+    except (run_bench.UsageError, RuntimeError) as error:
+        sys.exit(f"error: {error}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,131 @@
+#!/usr/bin/env python3
+"""Run one bench deck in ngspice at a named corner of the locked limits, for the make targets."""
+
+import argparse
+import os
+import re
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "signoff" / "slarim.limits.toml"
+CONFIG = ROOT / "signoff" / "slarim.toml"
+
+
+class UsageError(Exception):
+    pass
+
+
+def corners():
+    return {corner["name"]: corner for corner in tomllib.loads(LIMITS.read_text())["corner"]}
+
+
+def header(corner, seed):
+    folder = Path(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/ngspice/models")
+    end = "_mismatch" if seed else ""
+    sections = {"MOSlv": f"mos_{corner['process']}", "MOShv": f"mos_{corner['process']}",
+                "RES": f"res_{corner.get('res', 'typ')}", "CAP": f"cap_{corner.get('cap', 'typ')}",
+                "HBT": f"hbt_{corner.get('hbt', 'typ')}"}
+    lines = [f".lib {folder}/corner{name}.lib {section}{end}" for name, section in sections.items()]
+    options = tomllib.loads(CONFIG.read_text()).get("spice", {}).get("options", "")
+    lines += [f".option seed={seed or 1} {options}", f".temp {corner['temp']}"]
+    lines += [f".param {name}={value}" for name, value in [("vdd", corner["vdd"]), *corner.get("params", {}).items()]]
+    return "\n".join(lines) + "\n"
+
+
+def spiceinit(folder):
+    osdi = sorted(Path(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/ngspice/osdi").glob("*.osdi"))
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10", *(f"osdi {path}" for path in osdi)]
+    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+def expand(text, folder, depth=0):
+    """The deck with $ROOT filled in and the project's own includes read in, as sign-off reads it."""
+    if depth > 10:
+        raise UsageError("the project's includes nest more than ten deep")
+    lines = []
+    for line in text.replace("$ROOT", str(ROOT)).split("\n"):
+        match = re.match(r"\s*\.include\s+['\"]?([^'\"\s]+)", line, re.I)
+        path = (folder / match[1]).resolve() if match else None
+        if path and ROOT in path.parents:
+            lines.append(expand(path.read_text(), path.parent, depth + 1))
+        else:
+            lines.append(line)
+    return "\n".join(lines)
+
+
+def post_command(bench):
+    for entry in tomllib.loads(CONFIG.read_text()).get("bench", []):
+        if entry["name"] == bench:
+            return entry.get("post")
+    raise UsageError(f"signoff/slarim.toml has no bench named {bench}")
+
+
+def run(bench, corner_name, seed=None, folder=None, deck=None, params=()):
+    known = corners()
+    if corner_name not in known:
+        raise UsageError(f"unknown corner '{corner_name}'; the corners are {', '.join(known)}")
+    post = None if deck else post_command(bench)
+    deck = Path(deck or ROOT / "benches" / f"{bench}.sp")
+    if not deck.is_file():
+        raise UsageError(f"there is no bench deck {deck}")
+    corner = known[corner_name]
+    folder = Path(folder or ROOT / "build" / "run" / (f"{bench}-{corner_name}" + (f"-seed{seed}" if seed else "")))
+    folder.mkdir(parents=True, exist_ok=True)
+    spiceinit(folder)
+    title, _, body = deck.read_text().partition("\n")
+    body = expand(body, deck.parent)
+    # Same order as at sign-off: the corner's parameters come after the deck's defaults.
+    params = [*params, ("vdd", corner["vdd"]), *corner.get("params", {}).items()]
+    text = f"{title}\n{header(corner, seed)}{body}\n" + "".join(f".param {name}={value}\n" for name, value in params) + ".end\n"
+    (folder / "run.sp").write_text(text)
+    environment = os.environ | {"SPICE_USERINIT_DIR": str(folder), "PDK": "ihp-sg13g2", "ROOT": str(ROOT)}
+    with open(folder / "run.log", "w") as log:
+        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT, env=environment)
+    text = (folder / "run.log").read_text(errors="replace")
+    if done.returncode or re.search(r"(?m)^(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\) aborted|Cannot open shared library|failed to load", text):
+        raise RuntimeError(f"ngspice failed on {bench} at {corner_name}; see {folder / 'run.log'}")
+    if post:
+        environment |= {"SIGNOFF_DIR": str(folder), "SIGNOFF_CORNER": corner_name, "SIGNOFF_SEED": str(seed or "")}
+        done = subprocess.run(post, shell=True, cwd=ROOT, env=environment, capture_output=True, text=True)
+        (folder / "post.log").write_text(done.stdout + done.stderr)
+        if done.returncode:
+            raise RuntimeError(f"the post script of {bench} failed; see {folder / 'post.log'}")
+        text += done.stdout
+    return folder, text
+
+
+def figures(text):
+    found = {}
+    for name, value in re.findall(r"(?m)^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)\s*$", text):
+        found[name.lower()] = float(value)
+    return found
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("bench")
+    parser.add_argument("--corner", default="typical")
+    parser.add_argument("--seed", default=None)
+    parser.add_argument("--out", default=None)
+    args = parser.parse_args()
+    try:
+        seed = None
+        if args.seed not in (None, ""):
+            if not re.fullmatch(r"\d+", args.seed) or int(args.seed) < 1:
+                raise UsageError(f"the seed must be a whole number of 1 or more, not '{args.seed}'")
+            seed = int(args.seed)
+        folder, text = run(args.bench, args.corner, seed, args.out)
+    except UsageError as error:
+        sys.exit(f"error: {error}")
+    except RuntimeError as error:
+        sys.exit(f"error: {error}")
+    for name, value in figures(text).items():
+        print(f"{name} = {value:.6g}")
+    print(f"log: {folder / 'run.log'}")
+
+
+if __name__ == "__main__":
+    main()
