@@ -44,25 +44,30 @@ rif ifp ifn 1k
 cif ifp ifn 200f
 
 .control
-save v(ifp) v(ifn) v(bp) v(bn) v(loadp) v(loadn)
+save v(ifp) v(ifn) v(bp) v(bn) v(loadp) v(loadn) @q.xcore.xq11.qnpn13g2[ic] @q.xcore.xq12.qnpn13g2[ic]
 tran 0.5p 77n 0 20p uic
 wrdata mixer.txt v(ifp)-v(ifn) v(bp)-v(bn) v(loadp)-v(loadn)
 echo "arf $&arf" > stimulus.txt
+let tail_sum = @q.xcore.xq11.qnpn13g2[ic] + @q.xcore.xq12.qnpn13g2[ic]
+meas tran tail_a avg tail_sum from=73n to=77n
+let tail_ma = 1e3*tail_a
+print tail_ma
 
 * FOUR SWITCHING STATES
-let first = 1
+set first = 1
 foreach si 1 -1
   foreach sq 1 -1
     alterparam hold=1 sign_i=$si sign_q=$sq
     reset
     noise v(ifp,ifn) vrfp lin 1 0.5g 0.5g
-    let density = onoise_spectrum[0]
-    if first = 1
+    let density = onoise_spectrum
+    if $first = 1
       echo "density $&density" > noise.txt
     else
       echo "density $&density" >> noise.txt
     end
-    let first = 0
+    set first = 0
   end
 end
+rusage all
 .endc

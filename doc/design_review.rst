@@ -66,9 +66,9 @@ The plan was reviewed before design by reviewers who had no part in it and got o
      - The comparator clock kept running at the IF frequency after calibration on the supply of the core loads, and its leakage would count as gain.
      - serious
      - The clock shifter takes clk OR NOT busy, so it rests high after calibration. The whole bench reads the 500 MHz phasor over 137 to 139 ns with RF off and subtracts it from the gain reading.
-     - whole bench prints leakage_mv beside gain_db; function rows.
+     - whole bench prints leakage_mv beside gain_db, and the project's own clock_leakage row holds it under 1 mV at three corners.
    * - S3
      - The start-up row passed a bias that settles at a third of its current, because it compared the currents only with themselves at 2 us.
      - serious
      - The startup bench prints settle_ns only when the tail and DAC reference currents at 2 us are within 5% of the fully started state at that corner.
-     - startup bench, startup row.
+     - startup bench, startup row. With the start-up injector removed the bench printed 375 ns, so the row fails.

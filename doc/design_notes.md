@@ -48,4 +48,16 @@ One ngspice thread a run, typical corner, schematic. Transient analysis time com
 | Bench | Simulated | CPU a run | Runs in CI |
 |---|---|---|---|
 EOF
-echo
+echo| whole | 145 ns, LO on for the last 45 ns | 1420 to 1650 s (about 356,000 accepted time points) | 3 nominal and 15 mismatch |
+| mixer | 77 ns | 179 s | 3, and 3 more for the planted fault |
+| compression | two runs of 77 ns | about 390 s | 1 |
+| lo_drive | two runs of 77 ns | about 340 s | 1 |
+| headroom | 77 ns | 209 s | 9 |
+| dac | 79 ns | 193 s | 3 |
+| comparator | 60 ns | 17 to 21 s | 45 |
+| startup | 2.3 us | 1.3 s | 3 |
+| noise | 77 ns and four .noise points | the transient as the mixer's, and 0.4 s a .noise point (run outside sign-off) | 3 |
+
+The figures come from the sign-off run of the first cut, with every core busy, except startup and comparator, which come from single runs of their own.
+
+The whole bench runs far over 5 CPU minutes. The 61 GHz LO forces time steps of about 0.24 ps for the 45 ns it runs, and the XSPICE bridges and d_cosim double the number of accepted time points on top (see above). The device loads take about 80% of the analysis time: 188 PSP MOS, 41 VBIC npn and 40 rppd, every one through its compiled model. The sign-off run therefore takes well over an hour on 8 cores, against the 30 minute aim.
