@@ -54,14 +54,14 @@ def main():
     parser.add_argument("--seed", default="")
     args = parser.parse_args()
     try:
-        if args.corner not in run_bench.corners():
-            raise run_bench.UsageError(f"unknown corner '{args.corner}'; the corners are {', '.join(run_bench.corners())}")
+        run_bench.corner_of(args.corner)
         if args.job == "sim":
             sim(args.corner)
         else:
-            if not args.seed.isdigit() or int(args.seed) < 1:
-                raise run_bench.UsageError(f"SEED must be a whole number of 1 or more, not '{args.seed}'")
-            cal(args.corner, int(args.seed))
+            seed = run_bench.seed_of(args.seed)
+            if seed is None:
+                raise run_bench.UsageError("make cal needs SEED, a whole number of 1 or more")
+            cal(args.corner, seed)
     except (run_bench.UsageError, RuntimeError) as error:
         sys.exit(f"error: {error}")
 

@@ -22,6 +22,22 @@ def corners():
     return {corner["name"]: corner for corner in tomllib.loads(LIMITS.read_text())["corner"]}
 
 
+def corner_of(name):
+    known = corners()
+    if name not in known:
+        raise UsageError(f"unknown corner '{name}'; the corners are {', '.join(known)}")
+    return known[name]
+
+
+def seed_of(text):
+    """A mismatch seed from the command line: a whole number of 1 or more, or nothing for no mismatch."""
+    if text in (None, ""):
+        return None
+    if not re.fullmatch(r"\d+", text) or int(text) < 1:
+        raise UsageError(f"the seed must be a whole number of 1 or more, not '{text}'")
+    return int(text)
+
+
 def header(corner, seed):
     folder = Path(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/ngspice/models")
     end = "_mismatch" if seed else ""
@@ -64,14 +80,11 @@ def post_command(bench):
 
 
 def run(bench, corner_name, seed=None, folder=None, deck=None, params=()):
-    known = corners()
-    if corner_name not in known:
-        raise UsageError(f"unknown corner '{corner_name}'; the corners are {', '.join(known)}")
+    corner = corner_of(corner_name)
     post = None if deck else post_command(bench)
     deck = Path(deck or ROOT / "benches" / f"{bench}.sp")
     if not deck.is_file():
         raise UsageError(f"there is no bench deck {deck}")
-    corner = known[corner_name]
     folder = Path(folder or ROOT / "build" / "run" / (f"{bench}-{corner_name}" + (f"-seed{seed}" if seed else "")))
     folder.mkdir(parents=True, exist_ok=True)
     spiceinit(folder)
@@ -112,12 +125,7 @@ def main():
     parser.add_argument("--out", default=None)
     args = parser.parse_args()
     try:
-        seed = None
-        if args.seed not in (None, ""):
-            if not re.fullmatch(r"\d+", args.seed) or int(args.seed) < 1:
-                raise UsageError(f"the seed must be a whole number of 1 or more, not '{args.seed}'")
-            seed = int(args.seed)
-        folder, text = run(args.bench, args.corner, seed, args.out)
+        folder, text = run(args.bench, args.corner, seed_of(args.seed), args.out)
     except UsageError as error:
         sys.exit(f"error: {error}")
     except RuntimeError as error:
