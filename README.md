@@ -25,9 +25,7 @@ Slarim is a 122 GHz subharmonic down-conversion mixer IP for a single-chip radar
 
 ## Results
 
-Every figure below comes from the schematic, since no block is drawn yet.
-
-The figures come from the sign-off run `signoff run signoff/slarim.toml` of the first cut, on the schematic at the three corners of the locked limits (typical: tt, 3.3 V, 27 C; slow: ss, 3.135 V, -20 C, wcs passives and hbt; fast: ff, 3.465 V, 85 C, bcs). Mismatch rows use 5 fixed seeds a corner, the comparator 15.
+Every figure below comes from the schematic, since no block is drawn yet. They were read from the sign-off run that `.ci/run` made on a clean clone of commit c97820d, at the three corners of the locked limits (typical: tt, 3.3 V, 27 C; slow: ss, 3.135 V, -20 C, wcs passives and hbt; fast: ff, 3.465 V, 85 C, bcs). Mismatch rows use 5 fixed seeds a corner, the comparator 15.
 
 | Row | Limit | Typical | Slow | Fast | Bench | Status |
 |---|---|---|---|---|---|---|

@@ -6,7 +6,7 @@ These notes keep what we learned while building the first cut of Slarim on trans
 
 ### Core and match
 
-- **Core conversion loss.** The first core lost 8 dB from RF base to load at 122.5 GHz, where the plan booked 2 dB (mixer transient with ideal bias sources, typical). The base resistance of an Nx=1 npn13G2 (about 116 ohm) is comparable to the reactance of its base-emitter capacitance at 122.5 GHz, and a sine LO switches the quads slowly. Nx=2 for the RF pair halves the base resistance but lowers the input impedance, so the series-inductor match gave less, and Nx=2 quads were slower at 0.75 mA (-9.3 dB core). We kept Nx=1 throughout and took the loss. The whole mixer still reaches 9.3 dB at typical and 8.0 dB at slow (mixer bench).
+- **Core conversion loss.** The first core lost 8 dB from RF base to load at 122.5 GHz, where the plan booked 2 dB (mixer transient with ideal bias sources, typical). The base resistance of an Nx=1 npn13G2 (about 116 ohm) is comparable to the reactance of its base-emitter capacitance at 122.5 GHz, and a sine LO switches the quads slowly. Nx=2 for the RF pair halves the base resistance but lowers the input impedance, so the series-inductor match gave less, and Nx=2 quads were slower at 0.75 mA (-9.3 dB core). We kept Nx=1 throughout and took the loss. The whole mixer still reaches 9.0 dB at typical and 8.0 dB at slow (mixer bench, sign-off run).
 - **Input impedance probe.** The first AC probe of the RF base drove one side with the other floating and read -14 - j213 ohm, a negative real part from the capacitive emitter node. Driving both bases in antiphase gives the half-circuit value, 72 - j160 ohm, which sized the 200 pH series inductors.
 - **Headroom.** The I quad fell to 0.39 to 0.43 V collector-emitter at 3.135 V and -20 C (headroom bench, three process corners). The LO swing at the quad bases is 0.25 V a side rather than 0.2 V, and the buffer's level shift and the full DAC current put 0.2 V on the loads. The I row base moved to vcc - 0.15 V, the Q row base nearer the RF level, and the tail resistors from 66 to 35 ohm. The row is now met at ss and still missed at tt and ff, where the tail current is 13% and 29% high at -20 C. The record is in the attempts folder, and the row stands in the pending list.
 
