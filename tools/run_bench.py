@@ -126,9 +126,7 @@ def main():
     args = parser.parse_args()
     try:
         folder, text = run(args.bench, args.corner, seed_of(args.seed), args.out)
-    except UsageError as error:
-        sys.exit(f"error: {error}")
-    except RuntimeError as error:
+    except (UsageError, RuntimeError) as error:
         sys.exit(f"error: {error}")
     for name, value in figures(text).items():
         print(f"{name} = {value:.6g}")
