@@ -9,7 +9,7 @@ all: sim
 include rtl/rtl.mk
 
 deps:
-	@$(PYTHON) -c "import numpy, scipy, pytest" 2>/dev/null || $(PYTHON) -m pip install --quiet numpy scipy gdstk pytest matplotlib
+	@$(PYTHON) -c "import numpy, scipy, pytest, gdstk, matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet numpy scipy gdstk pytest matplotlib
 
 sim: deps cosim
 	@$(PYTHON) tools/report.py sim --corner $(CORNER)
@@ -26,7 +26,10 @@ signoff: deps cosim
 benches/headroom_probes.inc: tools/headroom_probes.py spice/*.cir benches/analog_top.inc
 	$(PYTHON) tools/headroom_probes.py
 
-layout model datasheet:
+layout: deps
+	$(PYTHON) layout/core.py
+
+model datasheet:
 	@echo "make $@: the $@ is not built yet" >&2; exit 1
 
 clean:

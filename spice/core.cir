@@ -29,12 +29,4 @@ xq12 e2 tail t2 gnd npn13G2 Nx=2
 xrt1 t1 gnd gnd rppd w=10u l=1.1u ; 35 ohm, 53 mV at 1.5 mA leaves the tail its VCE
 xrt2 t2 gnd gnd rppd w=10u l=1.1u
 
-* WIRE ESTIMATES
-cw1 x1 gnd 3f
-cw2 x2 gnd 3f
-cw3 c1 gnd 3f
-cw4 c2 gnd 3f
-cw5 e1 gnd 2f
-cw6 e2 gnd 2f
-
 .ends core

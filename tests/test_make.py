@@ -22,7 +22,15 @@ def test_seed_must_be_whole():
 
 
 def test_parts_not_built_yet_stop():
-    for target in ("layout", "model", "datasheet"):
+    for target in ("model", "datasheet"):
         done = make(target)
         assert done.returncode != 0
         assert "not built yet" in done.stderr
+
+
+def test_layout_writes_the_core():
+    target = ROOT / "build" / "gds" / "core.gds"
+    target.unlink(missing_ok=True)
+    done = make("layout")
+    assert done.returncode == 0, done.stderr
+    assert target.stat().st_size > 0
