@@ -1,5 +1,3 @@
-"""Waveform measures shared by the bench post scripts."""
-
 import math
 from pathlib import Path
 

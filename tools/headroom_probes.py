@@ -1,6 +1,4 @@
 #!/usr/bin/env python3
-"""Write benches/headroom_probes.inc: the collector-emitter voltage of every npn13G2 in the top cell, as ngspice measures."""
-
 import re
 import sys
 from pathlib import Path

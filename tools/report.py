@@ -1,6 +1,4 @@
 #!/usr/bin/env python3
-"""The make sim and make cal reports: benches run at one corner, with the source of every figure."""
-
 import argparse
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -48,7 +46,7 @@ def cal(corner, seed):
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser()
     parser.add_argument("job", choices=["sim", "cal"])
     parser.add_argument("--corner", default="typical")
     parser.add_argument("--seed", default="")

@@ -1,6 +1,4 @@
 #!/usr/bin/env python3
-"""Run one bench deck in ngspice at a named corner of the locked limits, for the make targets."""
-
 import argparse
 import os
 import re
@@ -118,7 +116,7 @@ def figures(text):
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser()
     parser.add_argument("bench")
     parser.add_argument("--corner", default="typical")
     parser.add_argument("--seed", default=None)
