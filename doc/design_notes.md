@@ -47,8 +47,7 @@ One ngspice thread a run, typical corner, schematic. Transient analysis time com
 
 | Bench | Simulated | CPU a run | Runs in CI |
 |---|---|---|---|
-EOF
-echo| whole | 145 ns, LO on for the last 45 ns | 1420 to 1650 s (about 356,000 accepted time points) | 3 nominal and 15 mismatch |
+| whole | 145 ns, LO on for the last 45 ns | 1420 to 1650 s (about 356,000 accepted time points) | 3 nominal and 15 mismatch |
 | mixer | 77 ns | 179 s | 3, and 3 more for the planted fault |
 | compression | two runs of 77 ns | about 390 s | 1 |
 | lo_drive | two runs of 77 ns | about 340 s | 1 |
