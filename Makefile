@@ -2,7 +2,7 @@ CORNER ?= typical
 SEED ?= 7
 PYTHON ?= python3
 
-.PHONY: all sim cal test deps signoff layout model datasheet clean
+.PHONY: all sim cal test deps signoff layout crossings model datasheet clean
 
 all: sim
 
@@ -28,6 +28,20 @@ benches/headroom_probes.inc: tools/headroom_probes.py spice/*.cir benches/analog
 
 layout: deps
 	$(PYTHON) layout/core.py
+
+# CROSSINGS
+# Each block's shortest bench at the corners that the locked ones never pair, and the headroom
+# bench hot at low supply. A missed row or a failed run is printed and the target goes on, so
+# the logs in build/crossings hold every result.
+CROSSINGS = slow,fast_hot_low,slow_fast_passives,fast_slow_passives,slow_hbt_hot,slow_hbt_hot_ss,slow_hbt_hot_tt,fast_cold_high
+JOBS ?= 8
+
+crossings: deps cosim layout
+	mkdir -p build/crossings
+	-signoff sim crossings/crossings.toml mixer headroom dac comparator startup --corner $(CROSSINGS) \
+		--samples 0 -j $(JOBS) --out build/crossings/corners 2>&1 | tee build/crossings/corners.log
+	-signoff sim crossings/crossings.toml headroom --corner typical,slow,fast --at vdd=3.135 --at temp=85 \
+		--samples 0 -j $(JOBS) --out build/crossings/hot_low 2>&1 | tee build/crossings/hot_low.log
 
 model datasheet:
 	@echo "make $@: the $@ is not built yet" >&2; exit 1
