@@ -6,6 +6,8 @@ import os
 import sys
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
 from measure import MeasureError  # noqa: E402
@@ -118,10 +120,65 @@ def cycles_to_done(time, clock, done, threshold, release):
     return int(((edges > release) & (edges <= finished[0])).sum())
 
 
+def crossings(time, value, threshold):
+    """Times where value crosses threshold either way, interpolated."""
+    above = value > threshold
+    index = (above[:-1] != above[1:]).nonzero()[0]
+    left, right = value[index], value[index + 1]
+    return time[index] + (threshold - left) / (right - left) * (time[index + 1] - time[index])
+
+
+def decision_timing(time, clock, busy, decision, done, threshold):
+    """Least setup of cmp to the edges that take it, and least delay from any clock edge to a move of cmp, in seconds.
+
+    The logic spends two cycles on a trial and takes cmp on the second rising edge, counted from
+    the edge after busy rose, up to the edge that raised done. A trial in which cmp holds its level
+    sets no setup time.
+    """
+    started = rising_edges(time, busy, threshold)
+    finished = rising_edges(time, done, threshold)
+    if not len(started):
+        raise MeasureError("busy never rose")
+    finished = finished[finished > started[0]]
+    if not len(finished):
+        raise MeasureError("done never rose after busy")
+    every = rising_edges(time, clock, threshold)
+    edges = every[(every > started[0]) & (every <= finished[0])]
+    if not len(edges) or len(edges) % 2:
+        raise MeasureError(f"{len(edges)} clock edges from busy to done, not whole trials of two cycles")
+    moves = crossings(time, decision, threshold)
+    moves = moves[(moves > started[0]) & (moves < finished[0])]
+    if not len(moves):
+        raise MeasureError("cmp never moved during the search")
+
+    setup = []
+    previous = started[0]
+    for edge in edges[1::2]:
+        inside = moves[(moves > previous) & (moves < edge)]
+        if len(inside):
+            setup.append(edge - inside[-1])
+        previous = edge
+    if not setup:
+        raise MeasureError("cmp never moved inside a trial")
+
+    delay = []
+    for move in moves:
+        before = every[every < move]
+        if len(before):
+            delay.append(move - before[-1])
+    if not delay:
+        raise MeasureError("cmp never moved after a clock edge of the search")
+    return min(setup), min(delay)
+
+
 def whole(folder):
     data = measure.read_wrdata(folder / "whole.txt", ["if", "supply", "clock", "done"])
+    logic = measure.read_wrdata(folder / "decision.txt", ["busy", "cmp"])
     levels = stimulus(folder, "stimulus.txt")
     time, signal = data["time"], data["if"]
+    if len(logic["time"]) != len(time) or np.any(logic["time"] != time):
+        raise MeasureError("decision.txt and whole.txt hold different time points")
+    setup, delay = decision_timing(time, data["clock"], logic["busy"], logic["cmp"], data["done"], levels["vdd_logic"] / 2)
     leakage = measure.phasor(time, signal, IF_HZ, *LEAKAGE)
     wanted = measure.phasor(time, signal, IF_HZ, *GAIN) - leakage
     return {
@@ -131,6 +188,8 @@ def whole(folder):
         "gain_db": measure.db(abs(wanted) / levels["arf"]),
         "idd_ma": -1e3 * measure.mean(time, data["supply"], *GAIN),
         "cal_cycles": cycles_to_done(time, data["clock"], data["done"], levels["vdd_logic"] / 2, RELEASE),
+        "cmp_setup_ns": 1e9 * setup,
+        "cmp_delay_ns": 1e9 * delay,
     }
 
 

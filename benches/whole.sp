@@ -17,8 +17,10 @@ rrst rst_drive rst_n 50
 
 .control
 save v(ifp) v(ifn) i(vcc) v(clk) v(done) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0) @q.xdut.xcore.xq11.qnpn13g2[ic] @q.xdut.xcore.xq12.qnpn13g2[ic]
+save v(busy) v(cmp)
 tran 20p 145n 0 20p
 wrdata whole.txt v(ifp)-v(ifn) i(vcc) v(clk) v(done)
+wrdata decision.txt v(busy) v(cmp)
 echo "arf $&arf" > stimulus.txt
 echo "vdd_logic $&vdd_logic" >> stimulus.txt
 

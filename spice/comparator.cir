@@ -6,14 +6,16 @@ xclock_p evaluate clk_hv vcc vcc sg13_hv_pmos w=12u l=0.4u ng=2 as=4.08p ad=2.28
 cevaluate evaluate gnd 3f                                                                               ; wire estimate
 
 * PREAMPLIFIER
-* The static preamplifier puts a gain of about 10 ahead of the StrongARM, so the latch's own
+* The static preamplifier puts a gain of about 6.6 ahead of the StrongARM, so the latch's own
 * offset, which the kit's 3 nm length spread sets at short channels, is divided by it. It also
-* keeps the StrongARM's kickback off the buffer outputs.
-xpre_p amp_n inp pre_source gnd sg13_hv_nmos w=80u l=1u ng=16 as=16.7p ad=15.2p ps=96.68u pd=86.08u     ; 0.8 mV threshold sigma, near weak inversion at 170 uA
+* keeps the StrongARM's kickback off the buffer outputs. Its output must settle in the cycle between
+* a code step and the deciding evaluation, so the loads are low enough for 0.16 ns in precharge and
+* 0.26 ns while the StrongARM evaluates, at slow.
+xpre_p amp_n inp pre_source gnd sg13_hv_nmos w=80u l=1u ng=16 as=16.7p ad=15.2p ps=96.68u pd=86.08u     ; 0.8 mV threshold sigma, moderate inversion at 380 uA
 xpre_n amp_p inn pre_source gnd sg13_hv_nmos w=80u l=1u ng=16 as=16.7p ad=15.2p ps=96.68u pd=86.08u
-xload_p vcc amp_p gnd rppd w=2u l=57u b=0                                                               ; 7.5 kohm, 1.3 V drop, 0.14 % mismatch, 0.5 ns
-xload_n vcc amp_n gnd rppd w=2u l=57u b=0
-xsource pre_source gnd gnd rppd w=1u l=12u b=0                                                          ; 3.1 kohm, 340 uA from the input common mode
+xload_p vcc amp_p gnd rppd w=2u l=22.8u b=0                                                             ; 3 kohm, 1.15 V drop
+xload_n vcc amp_n gnd rppd w=2u l=22.8u b=0
+xsource pre_source gnd gnd rppd w=2.5u l=12u b=0                                                        ; 1.25 kohm, 0.76 mA from the input common mode
 camp_p amp_p gnd 4f                                                                                     ; wire estimate
 camp_n amp_n gnd 4f                                                                                     ; wire estimate
 

@@ -1,21 +1,38 @@
 .subckt level_up vcc gnd vdd_logic clk busy c5 c4 c3 c2 c1 c0 clk_hv d5 d4 d3 d2 d1 d0 d5b d4b d3b d2b d1b d0b
 
 * COMPARATOR CLOCK
-* The gate clk OR NOT busy sits in the shifter's input devices: busy is the gate of the
-* common-gate device and its complement parks the other side. A separate 1.2 V gate would put an
-* hv PMOS at 1.2 V into the path, three times slower. With busy low the 3.3 V side rests high and
-* nothing toggles there.
-xidle_n idle busy gnd gnd sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u                      ; static
-xidle_p idle busy vdd_logic vdd_logic sg13_hv_pmos w=1.5u l=0.4u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u           ; static
-xclock_fall clock_follow busy clk gnd sg13_hv_nmos w=16u l=0.45u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u         ; common gate, the clock pin sinks the node, 3.4 times the keeper
-xclock_rise clock_invert clk gnd gnd sg13_hv_nmos w=16u l=0.45u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u          ; same strength for the precharge edge
-xclock_park clock_invert idle gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u            ; holds the rest state, static
-xclock_keep clock_follow clock_invert vcc vcc sg13_hv_pmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u     ; sets the precharge edge, 0.5 ns after clk rises
-xclock_keepb clock_invert clock_follow vcc vcc sg13_hv_pmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xclock_buf1n clock_mid clock_follow gnd gnd sg13_hv_nmos w=0.6u l=0.45u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u  ; skewed for the rising output
-xclock_buf1p clock_mid clock_follow vcc vcc sg13_hv_pmos w=3u l=0.4u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-xclock_buf2n clk_hv clock_mid gnd gnd sg13_hv_nmos w=3u l=0.45u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u            ; skewed for the falling output, 30 fF load
-xclock_buf2p clk_hv clock_mid vcc vcc sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* clk_hv is NOT (clk AND busy), formed in the shifter's own input devices, so the comparator
+* evaluates while clk is high and its deciding evaluation starts a whole cycle after the code moved.
+* A separate 1.2 V gate would put an hv PMOS at 1.2 V into the path, three times slower. With busy low
+* the 3.3 V side rests high and nothing toggles there.
+xidle_n idle busy gnd gnd sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u                        ; frees the park device well within a cycle of busy rising
+xidle_p idle busy vdd_logic vdd_logic sg13_hv_pmos w=8u l=0.4u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u            ; hv PMOS at 1.08 V, wide for a prompt end of calibration
+xclock_fall clock_follow busy clk gnd sg13_hv_nmos w=16u l=0.45u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u         ; common gate, the clock pin sinks the node as clk falls
+xclock_rise clock_invert clk clock_stack gnd sg13_hv_nmos w=40u l=0.45u ng=10 as=8.8p ad=7.6p ps=52.4u pd=43.8u     ; evaluation edge, as fast as a single 16 um device
+xclock_enable clock_stack busy gnd gnd sg13_hv_nmos w=120u l=0.45u ng=20 as=24.6p ad=22.8p ps=140.2u pd=127.6u      ; static during calibration, wide to keep the clock device's source at ground
+xclock_keep clock_follow clock_invert vcc vcc sg13_hv_pmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u     ; weak, so the clock pin and the park device win
+xclock_keepb clock_invert clock_follow vcc vcc sg13_hv_pmos w=0.5u l=0.4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; small, so the stack wins quickly
+
+* LAST EVALUATION
+* busy falls 0.1 ns after the done edge. At fast the last evaluation has started by then, and with
+* the common gate device off the park device flips the keepers on its own, which ends that evaluation
+* 0.5 ns after busy falls. At slow busy falls before clk_hv and no evaluation starts. A reset in the
+* high half-cycle ends the evaluation within 1.25 ns at slow, about when the precharge would.
+xclock_park clock_follow idle gnd gnd sg13_hv_nmos w=16u l=0.45u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u         ; also holds the rest state
+
+* PRECHARGE LIFT
+* The keeper alone would start the precharge 0.9 ns after clk falls and leave the comparator about
+* 0.35 ns of precharge, too little for its kickback to die away before the next evaluation. The lift
+* pulls clock_invert up with the keeper and is turned off by clk_hv once the precharge has begun, so
+* the stack never fights it at the evaluation edge.
+xclock_lift clock_invert clock_follow clock_lift vcc sg13_hv_pmos w=6u l=0.4u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u ; twelve times the keeper
+xclock_lift_stop clock_lift clk_hv vcc vcc sg13_hv_pmos w=6u l=0.4u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u       ; as wide as the lift, so the pair keeps its strength
+
+* CLOCK BUFFER
+xclock_buf1n clock_mid clock_invert gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u      ; skewed for the rising output
+xclock_buf1p clock_mid clock_invert vcc vcc sg13_hv_pmos w=5u l=0.4u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+xclock_buf2n clk_hv clock_mid gnd gnd sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u            ; skewed for the falling output, 40 fF load
+xclock_buf2p clk_hv clock_mid vcc vcc sg13_hv_pmos w=3u l=0.4u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 cclock clk_hv gnd 5f                                                                                                ; wire estimate to the comparator
 
 * CODE SHIFTERS

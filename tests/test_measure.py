@@ -133,6 +133,64 @@ def test_done_that_never_rises_fails():
         post.cycles_to_done(time, clock, done, 0.6, 103e-9)
 
 
+# DECISION TIMING
+# busy rises 0.1 ns after the edge at 104 ns and done 0.1 ns after the edge at 128 ns, so cmp is
+# taken at 108, 112, ... 128 ns.
+
+def busy_and_decision(time, moves, busy_at=104.1e-9):
+    busy = np.where(time > busy_at, 1.2, 0.0)
+    decision = np.zeros_like(time)
+    for move in moves:
+        decision = np.where(time > move, 1.2 - decision, decision)
+    return busy, decision
+
+
+def decision_timing(moves, done_at=128.1e-9, busy_at=104.1e-9):
+    time, clock, done = clock_and_done(done_at, 146e-9)
+    busy, decision = busy_and_decision(time, moves, busy_at)
+    return post.decision_timing(time, clock, busy, decision, done, 0.6)
+
+
+def test_setup_is_taken_to_the_second_edge_of_a_trial():
+    setup, delay = decision_timing([106.9e-9])
+    assert setup == pytest.approx(1.1e-9, abs=2e-12)
+    assert delay == pytest.approx(0.9e-9, abs=2e-12)
+
+
+def test_setup_is_the_least_over_the_search_in_either_order():
+    late_first = decision_timing([106.9e-9, 111.6e-9])
+    late_last = decision_timing([107.6e-9, 110.9e-9])
+    assert late_first[0] == pytest.approx(0.4e-9, abs=2e-12)
+    assert late_last[0] == pytest.approx(0.4e-9, abs=2e-12)
+
+
+def test_delay_is_the_least_after_any_edge_in_either_order():
+    early_first = decision_timing([104.35e-9, 106.9e-9])
+    early_last = decision_timing([106.9e-9, 108.35e-9])
+    assert early_first[1] == pytest.approx(0.35e-9, abs=2e-12)
+    assert early_last[1] == pytest.approx(0.35e-9, abs=2e-12)
+
+
+def test_a_held_decision_sets_no_setup():
+    setup, _ = decision_timing([106.9e-9, 122.8e-9])
+    assert setup == pytest.approx(1.1e-9, abs=2e-12)
+
+
+def test_a_decision_that_never_moves_fails():
+    with pytest.raises(MeasureError, match="never moved"):
+        decision_timing([])
+
+
+def test_a_search_of_odd_cycles_fails():
+    with pytest.raises(MeasureError, match="two cycles"):
+        decision_timing([106.9e-9], done_at=126.1e-9)
+
+
+def test_a_search_that_never_ends_fails():
+    with pytest.raises(MeasureError, match="done never rose"):
+        decision_timing([106.9e-9], done_at=200e-9)
+
+
 # WHOLE BENCH FIGURES
 
 def whole_run(folder, leakage, signal, before, after):
@@ -144,6 +202,8 @@ def whole_run(folder, leakage, signal, before, after):
     _, clock, done = clock_and_done(128.08e-9, 146e-9)
     grid = np.arange(0, 146e-9, 1e-12)
     write_wrdata(folder / "whole.txt", time, value, supply, np.interp(time, grid, clock), np.interp(time, grid, done))
+    busy, decision = busy_and_decision(grid, [108.9e-9, 111.3e-9])
+    write_wrdata(folder / "decision.txt", time, np.interp(time, grid, busy), np.interp(time, grid, decision))
     (folder / "stimulus.txt").write_text("arf 0.00892308\nvdd_logic 1.2\n")
     return post.whole(folder)
 
@@ -156,6 +216,15 @@ def test_whole_bench_figures(tmp_path):
     assert figures["gain_db"] == pytest.approx(20 * math.log10(0.0178 / 0.00892308), abs=0.02)
     assert figures["idd_ma"] == pytest.approx(9.5, abs=1e-6)
     assert figures["cal_cycles"] == 13
+    assert figures["cmp_setup_ns"] == pytest.approx(0.7, abs=0.01)
+    assert figures["cmp_delay_ns"] == pytest.approx(0.9, abs=0.01)
+
+
+def test_whole_bench_needs_the_decision(tmp_path):
+    whole_run(tmp_path, 0.0, 0.0148, 0.0, 0.0)
+    (tmp_path / "decision.txt").unlink()
+    with pytest.raises(MeasureError, match="decision.txt is missing"):
+        post.whole(tmp_path)
 
 
 def test_whole_bench_leakage_is_taken_away_not_added(tmp_path):
