@@ -10,7 +10,8 @@ cevaluate evaluate gnd 3f                                                       
 * offset, which the kit's 3 nm length spread sets at short channels, is divided by it. It also
 * keeps the StrongARM's kickback off the buffer outputs. Its output must settle in the cycle between
 * a code step and the deciding evaluation, so the loads are low enough for 0.16 ns in precharge and
-* 0.26 ns while the StrongARM evaluates, at slow.
+* 0.26 ns while the StrongARM evaluates, at slow. This holds for a code that moves up to 0.35 ns
+* after its clock edge, which caps the routed clock-to-output of the logic.
 xpre_p amp_n inp pre_source gnd sg13_hv_nmos w=80u l=1u ng=16 as=16.7p ad=15.2p ps=96.68u pd=86.08u     ; 0.8 mV threshold sigma, moderate inversion at 380 uA
 xpre_n amp_p inn pre_source gnd sg13_hv_nmos w=80u l=1u ng=16 as=16.7p ad=15.2p ps=96.68u pd=86.08u
 xload_p vcc amp_p gnd rppd w=2u l=22.8u b=0                                                             ; 3 kohm, 1.15 V drop
