@@ -14,7 +14,7 @@ Slarim is a 122 GHz subharmonic down-conversion mixer IP for a single-chip radar
   |       loads, degeneration, tails     |     +-------+        |
   +--------------------------------------+                      v
      ^ RF              ^ load nodes                      +------------+
-  +---------+       +-----+      +----------+            | comparator |<-- clk_hv low = busy AND NOT clk
+  +---------+       +-----+      +----------+            | comparator |<-- clk_hv low = clk AND busy
   | rfmatch |       | dac |<-----| level_up |<--+        +------------+
   +---------+       +-----+      +----------+   |              | level_down
    rfp, rfn            ^                        |              v cmp
