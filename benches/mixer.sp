@@ -5,13 +5,8 @@ Slarim conversion gain at -34 dBm, reset code
 .include $ROOT/benches/held.inc
 
 .control
-save v(ifp) v(ifn) v(xdut.bp) v(xdut.bn) v(xdut.loadp) v(xdut.loadn) @q.xdut.xcore.xq11.qnpn13g2[ic] @q.xdut.xcore.xq12.qnpn13g2[ic]
-tran 0.5p 77n 0 20p uic
-wrdata mixer.txt v(ifp)-v(ifn) v(xdut.bp)-v(xdut.bn) v(xdut.loadp)-v(xdut.loadn)
-echo "arf $&arf" > stimulus.txt
-let tail = @q.xdut.xcore.xq11.qnpn13g2[ic] + @q.xdut.xcore.xq12.qnpn13g2[ic]
-meas tran tail_a avg tail from=73n to=77n
-let tail_ma = 1e3*tail_a
-print tail_ma
+set run = mixer
+set report_tail
+source $ROOT/benches/conversion.ctl
 rusage all
 .endc

@@ -46,7 +46,7 @@ def conversion(folder, data_file, stimulus_file):
 
 
 def mixer(folder):
-    return conversion(folder, "mixer.txt", "stimulus.txt")
+    return conversion(folder, "mixer.txt", "mixer_stimulus.txt")
 
 
 def compression(folder):
@@ -58,8 +58,8 @@ def compression(folder):
 
 
 def lo_drive(folder):
-    full = conversion(folder, "full.txt", "stimulus.txt")
-    half = conversion(folder, "half.txt", "stimulus.txt")
+    full = conversion(folder, "full.txt", "full_stimulus.txt")
+    half = conversion(folder, "half.txt", "half_stimulus.txt")
     return {"gain_full_db": full["gain_db"], "gain_half_db": half["gain_db"], "drop_db": full["gain_db"] - half["gain_db"]}
 
 
