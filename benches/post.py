@@ -1,6 +1,4 @@
 #!/usr/bin/env python3
-"""Figures of the mixer, compression, lo_drive and whole benches from the waveforms that their decks write."""
-
 import math
 import os
 import sys
@@ -91,13 +89,15 @@ def noise(folder):
 
 
 # WHOLE BENCH
+# The windows follow a search that raises done on its 13th rising clock edge, at about 128.1 ns.
+# A later done fails the run instead of moving the windows.
 
-RELEASE = 103e-9       # reset released on a falling clock edge
-PERIOD = 2e-9
+RELEASE = 103e-9                # reset released on a falling clock edge
 BEFORE = (102e-9, 103e-9)
-AFTER = (136e-9, 137e-9)
-LEAKAGE = (137e-9, 139e-9)
-GAIN = (141e-9, 145e-9)
+TRIMMED = (129.5e-9, 131.5e-9)  # offset after trim and clock leakage, RF off
+GAIN = (133.5e-9, 135.5e-9)
+DONE_LEAD = 1e-9
+IF_SETTLING = 2e-9
 
 
 def rising_edges(time, value, threshold):
@@ -108,29 +108,47 @@ def rising_edges(time, value, threshold):
     return time[index] + (threshold - left) / (right - left) * (time[index + 1] - time[index])
 
 
-def cycles_to_done(time, clock, done, threshold, release):
-    """Rising clock edges from release up to and including the one that raised done."""
+def done_time(time, done, threshold, release):
+    """First rise of done after reset release."""
     finished = rising_edges(time, done, threshold)
     finished = finished[finished > release]
     if not len(finished):
         raise MeasureError("done never rose after reset release")
+    return finished[0]
+
+
+def cycles_to_done(time, clock, done, threshold, release):
+    """Rising clock edges from release up to and including the one that raised done."""
+    finished = done_time(time, done, threshold, release)
     edges = rising_edges(time, clock, threshold)
-    return int(((edges > release) & (edges <= finished[0])).sum())
+    return int(((edges > release) & (edges <= finished)).sum())
 
 
 def whole(folder):
     data = measure.read_wrdata(folder / "whole.txt", ["if", "supply", "clock", "done"])
     levels = stimulus(folder, "stimulus.txt")
     time, signal = data["time"], data["if"]
-    leakage = measure.phasor(time, signal, IF_HZ, *LEAKAGE)
+    threshold = levels["vdd_logic"] / 2
+
+    finished = done_time(time, data["done"], threshold, RELEASE)
+    if finished > TRIMMED[0] - DONE_LEAD:
+        raise MeasureError(f"done rose at {1e9 * finished:.3f} ns, less than {1e9 * DONE_LEAD:g} ns before "
+                           f"the trimmed offset window at {1e9 * TRIMMED[0]:g} ns")
+    if "rf_delay" not in levels:
+        raise MeasureError("the stimulus file gives no RF start time")
+    latest = GAIN[0] - IF_SETTLING
+    if not TRIMMED[1] - 1e-12 < levels["rf_delay"] < latest + 1e-12:
+        raise MeasureError(f"the RF came on at {1e9 * levels['rf_delay']:g} ns, outside {1e9 * TRIMMED[1]:g} to {1e9 * latest:g} ns")
+
+    leakage = measure.phasor(time, signal, IF_HZ, *TRIMMED)
     wanted = measure.phasor(time, signal, IF_HZ, *GAIN) - leakage
     return {
         "offset_before_mv": 1e3 * abs(measure.mean(time, signal, *BEFORE)),
-        "offset_after_mv": 1e3 * abs(measure.mean(time, signal, *AFTER)),
+        "offset_after_mv": 1e3 * abs(measure.mean(time, signal, *TRIMMED)),
         "leakage_mv": 1e3 * abs(leakage),
         "gain_db": measure.db(abs(wanted) / levels["arf"]),
         "idd_ma": -1e3 * measure.mean(time, data["supply"], *GAIN),
-        "cal_cycles": cycles_to_done(time, data["clock"], data["done"], levels["vdd_logic"] / 2, RELEASE),
+        "cal_cycles": cycles_to_done(time, data["clock"], data["done"], threshold, RELEASE),
     }
 
 

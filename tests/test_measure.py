@@ -135,16 +135,16 @@ def test_done_that_never_rises_fails():
 
 # WHOLE BENCH FIGURES
 
-def whole_run(folder, leakage, signal, before, after):
-    time = uneven_time(0, 145e-9, 300000)
+def whole_run(folder, leakage, signal, before, after, done_at=128.08e-9, rf_delay=131.5e-9):
+    time = uneven_time(0, 135.5e-9, 300000)
     omega = 2 * math.pi * 0.5e9
-    value = np.where(time < 120e-9, before, after) + np.where(time > 137e-9, leakage * np.cos(omega * time + 1.0), 0)
-    value = value + np.where(time > 139e-9, signal * np.cos(omega * time - 0.3), 0)
-    supply = np.full_like(time, -9.5e-3)
-    _, clock, done = clock_and_done(128.08e-9, 146e-9)
-    grid = np.arange(0, 146e-9, 1e-12)
+    value = np.where(time < 115e-9, before, after) + np.where(time > 129e-9, leakage * np.cos(omega * time + 1.0), 0)
+    value = value + np.where(time > 131.5e-9, signal * np.cos(omega * time - 0.3), 0)
+    supply = np.where(time > 131e-9, -9.5e-3, -6e-3)
+    _, clock, done = clock_and_done(done_at, 138e-9)
+    grid = np.arange(0, 138e-9, 1e-12)
     write_wrdata(folder / "whole.txt", time, value, supply, np.interp(time, grid, clock), np.interp(time, grid, done))
-    (folder / "stimulus.txt").write_text("arf 0.00892308\nvdd_logic 1.2\n")
+    (folder / "stimulus.txt").write_text(f"arf 0.00892308\nvdd_logic 1.2\nrf_delay {rf_delay}\n")
     return post.whole(folder)
 
 
@@ -158,11 +158,50 @@ def test_whole_bench_figures(tmp_path):
     assert figures["cal_cycles"] == 13
 
 
+def test_whole_bench_offsets_keep_their_windows(tmp_path):
+    figures = whole_run(tmp_path, 0.0, 0.0178, 0.007, -0.041)
+    assert figures["offset_before_mv"] == pytest.approx(7, abs=0.05)
+    assert figures["offset_after_mv"] == pytest.approx(41, abs=0.05)
+
+
 def test_whole_bench_leakage_is_taken_away_not_added(tmp_path):
     clean = whole_run(tmp_path, 0.0, 0.0148, 0.0, 0.0)["gain_db"]
     leaky = whole_run(tmp_path, 0.003, 0.0148, 0.0, 0.0)["gain_db"]
     assert leaky == pytest.approx(clean, abs=0.02)
     assert clean == pytest.approx(20 * math.log10(0.0148 / 0.00892308), abs=0.02)
+
+
+def test_whole_bench_fails_when_done_is_late(tmp_path):
+    assert whole_run(tmp_path, 0.0, 0.0178, 0.0, 0.0, done_at=128.4e-9)["cal_cycles"] == 13
+    with pytest.raises(MeasureError, match="done rose at 130"):
+        whole_run(tmp_path, 0.0, 0.0178, 0.0, 0.0, done_at=130.08e-9)
+
+
+def test_whole_bench_fails_when_rf_starts_outside_its_gap(tmp_path):
+    with pytest.raises(MeasureError, match="RF came on"):
+        whole_run(tmp_path, 0.0, 0.0178, 0.0, 0.0, rf_delay=130e-9)
+    with pytest.raises(MeasureError, match="RF came on"):
+        whole_run(tmp_path, 0.0, 0.0178, 0.0, 0.0, rf_delay=132e-9)
+
+
+def test_whole_bench_fails_when_done_never_rises(tmp_path):
+    with pytest.raises(MeasureError, match="never rose"):
+        whole_run(tmp_path, 0.0, 0.0178, 0.0, 0.0, done_at=200e-9)
+
+
+def test_whole_bench_fails_when_the_run_stops_before_the_gain_window(tmp_path):
+    whole_run(tmp_path, 0.0, 0.0178, 0.0, 0.0)
+    data = np.loadtxt(tmp_path / "whole.txt")
+    np.savetxt(tmp_path / "whole.txt", data[data[:, 0] < 135e-9])
+    with pytest.raises(MeasureError, match="outside"):
+        post.whole(tmp_path)
+
+
+def test_whole_bench_needs_the_rf_start_time(tmp_path):
+    whole_run(tmp_path, 0.0, 0.0178, 0.0, 0.0)
+    (tmp_path / "stimulus.txt").write_text("arf 0.00892308\nvdd_logic 1.2\n")
+    with pytest.raises(MeasureError, match="RF start"):
+        post.whole(tmp_path)
 
 
 def test_stimulus_file_must_be_readable(tmp_path):

@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-"""Plot the IF output and the calibration of one whole-bench run: python3 tools/plot_whole.py RUN_FOLDER OUTPUT.png TITLE"""
 
 import sys
 from pathlib import Path
@@ -11,24 +10,31 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import measure  # noqa: E402
+import post  # noqa: E402
+
+USAGE = "usage: python3 tools/plot_whole.py RUN_FOLDER OUTPUT.png TITLE"
 
 
 def main():
     if len(sys.argv) != 4:
-        sys.exit(__doc__)
+        sys.exit(USAGE)
     folder, target, title = Path(sys.argv[1]), Path(sys.argv[2]), sys.argv[3]
     data = measure.read_wrdata(folder / "whole.txt", ["if", "supply", "clock", "done"])
+    levels = post.stimulus(folder, "stimulus.txt")
     time = data["time"] * 1e9
-    shown = time > 95
+    shown = time > 1e9 * levels["lo_delay"] - 5
     figure, (upper, lower) = plt.subplots(2, 1, figsize=(7, 4.2), sharex=True, gridspec_kw={"height_ratios": [3, 1]})
     upper.plot(time[shown], 1e3 * data["if"][shown], linewidth=0.6)
     upper.set_ylabel("v(ifp) - v(ifn) (mV)")
     upper.set_title(title, fontsize=9)
     upper.grid(alpha=0.3)
     low, high = upper.get_ylim()
-    for start, label, height in ((100, "LO on", 0.92), (103, "reset released", 0.8), (139, "RF on", 0.92)):
-        upper.axvline(start, color="grey", linewidth=0.6, linestyle="--")
-        upper.text(start + 0.3, low + (high - low) * height, label, fontsize=7)
+    marks = ((levels["lo_delay"], "LO on", 0.92), (post.RELEASE, "reset released", 0.8), (levels["rf_delay"], "RF on", 0.92))
+    for start, label, height in marks:
+        upper.axvline(1e9 * start, color="grey", linewidth=0.6, linestyle="--")
+        upper.text(1e9 * start + 0.3, low + (high - low) * height, label, fontsize=7)
+    for start, stop in (post.BEFORE, post.TRIMMED, post.GAIN):
+        upper.axvspan(1e9 * start, 1e9 * stop, color="grey", alpha=0.12, linewidth=0)
     lower.plot(time[shown], data["done"][shown], linewidth=0.8)
     lower.set_ylabel("done (V)")
     lower.set_xlabel("time (ns)")
