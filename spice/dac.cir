@@ -23,82 +23,16 @@ csw5 bit5 gnd 6f                         ; wire estimate
 csw4 bit4 gnd 4f                         ; wire estimate
 
 * UNIT CELLS
-* A unit is one 0.25/2 device at 8.3 uA. At this width its ratio to the reference holds within 1%
+* A unit is one 0.25/2 finger at 8.3 uA. At this width its ratio to the reference holds within 1%
 * over corners, where 0.5 um drifts by 5%, and the small gate area lets dac_ref settle quickly.
-
-* bit 5, 32 units
-xu5_0 bit5 dac_ref gnd gnd sg13_hv_nmos w=0.25u l=2u ng=1 as=0.085p ad=0.085p ps=1.18u pd=1.18u
-xu5_1 bit5 dac_ref gnd gnd sg13_hv_nmos w=0.25u l=2u ng=1 as=0.085p ad=0.085p ps=1.18u pd=1.18u
-xu5_2 bit5 dac_ref gnd gnd sg13_hv_nmos w=0.25u l=2u ng=1 as=0.085p ad=0.085p ps=1.18u pd=1.18u
-xu5_3 bit5 dac_ref gnd gnd sg13_hv_nmos w=0.25u l=2u ng=1 as=0.085p ad=0.085p ps=1.18u pd=1.18u
-xu5_4 bit5 dac_ref gnd gnd sg13_hv_nmos w=0.25u l=2u ng=1 as=0.085p ad=0.085p ps=1.18u pd=1.18u
-xu5_5 bit5 dac_ref gnd gnd sg13_hv_nmos w=0.25u l=2u ng=1 as=0.085p ad=0.085p ps=1.18u pd=1.18u
-xu5_6 bit5 dac_ref gnd gnd sg13_hv_nmos w=0.25u l=2u ng=1 as=0.085p ad=0.085p ps=1.18u pd=1.18u
-xu5_7 bit5 dac_ref gnd gnd sg13_hv_nmos w=0.25u l=2u ng=1 as=0.085p ad=0.085p ps=1.18u pd=1.18u
-xu5_8 bit5 dac_ref gnd gnd sg13_hv_nmos w=0.25u l=2u ng=1 as=0.085p ad=0.085p ps=1.18u pd=1.18u
-xu5_9 bit5 dac_ref gnd gnd sg13_hv_nmos w=0.25u l=2u ng=1 as=0.085p ad=0.085p ps=1.18u pd=1.18u
-xu5_10 bit5 dac_ref gnd gnd sg13_hv_nmos w=0.25u l=2u ng=1 as=0.085p ad=0.085p ps=1.18u pd=1.18u
-xu5_11 bit5 dac_ref gnd gnd sg13_hv_nmos w=0.25u l=2u ng=1 as=0.085p ad=0.085p ps=1.18u pd=1.18u
-xu5_12 bit5 dac_ref gnd gnd sg13_hv_nmos w=0.25u l=2u ng=1 as=0.085p ad=0.085p ps=1.18u pd=1.18u
-xu5_13 bit5 dac_ref gnd gnd sg13_hv_nmos w=0.25u l=2u ng=1 as=0.085p ad=0.085p ps=1.18u pd=1.18u
-xu5_14 bit5 dac_ref gnd gnd sg13_hv_nmos w=0.25u l=2u ng=1 as=0.085p ad=0.085p ps=1.18u pd=1.18u
-xu5_15 bit5 dac_ref gnd gnd sg13_hv_nmos w=0.25u l=2u ng=1 as=0.085p ad=0.085p ps=1.18u pd=1.18u
-xu5_16 bit5 dac_ref gnd gnd sg13_hv_nmos w=0.25u l=2u ng=1 as=0.085p ad=0.085p ps=1.18u pd=1.18u
-xu5_17 bit5 dac_ref gnd gnd sg13_hv_nmos w=0.25u l=2u ng=1 as=0.085p ad=0.085p ps=1.18u pd=1.18u
-xu5_18 bit5 dac_ref gnd gnd sg13_hv_nmos w=0.25u l=2u ng=1 as=0.085p ad=0.085p ps=1.18u pd=1.18u
-xu5_19 bit5 dac_ref gnd gnd sg13_hv_nmos w=0.25u l=2u ng=1 as=0.085p ad=0.085p ps=1.18u pd=1.18u
-xu5_20 bit5 dac_ref gnd gnd sg13_hv_nmos w=0.25u l=2u ng=1 as=0.085p ad=0.085p ps=1.18u pd=1.18u
-xu5_21 bit5 dac_ref gnd gnd sg13_hv_nmos w=0.25u l=2u ng=1 as=0.085p ad=0.085p ps=1.18u pd=1.18u
-xu5_22 bit5 dac_ref gnd gnd sg13_hv_nmos w=0.25u l=2u ng=1 as=0.085p ad=0.085p ps=1.18u pd=1.18u
-xu5_23 bit5 dac_ref gnd gnd sg13_hv_nmos w=0.25u l=2u ng=1 as=0.085p ad=0.085p ps=1.18u pd=1.18u
-xu5_24 bit5 dac_ref gnd gnd sg13_hv_nmos w=0.25u l=2u ng=1 as=0.085p ad=0.085p ps=1.18u pd=1.18u
-xu5_25 bit5 dac_ref gnd gnd sg13_hv_nmos w=0.25u l=2u ng=1 as=0.085p ad=0.085p ps=1.18u pd=1.18u
-xu5_26 bit5 dac_ref gnd gnd sg13_hv_nmos w=0.25u l=2u ng=1 as=0.085p ad=0.085p ps=1.18u pd=1.18u
-xu5_27 bit5 dac_ref gnd gnd sg13_hv_nmos w=0.25u l=2u ng=1 as=0.085p ad=0.085p ps=1.18u pd=1.18u
-xu5_28 bit5 dac_ref gnd gnd sg13_hv_nmos w=0.25u l=2u ng=1 as=0.085p ad=0.085p ps=1.18u pd=1.18u
-xu5_29 bit5 dac_ref gnd gnd sg13_hv_nmos w=0.25u l=2u ng=1 as=0.085p ad=0.085p ps=1.18u pd=1.18u
-xu5_30 bit5 dac_ref gnd gnd sg13_hv_nmos w=0.25u l=2u ng=1 as=0.085p ad=0.085p ps=1.18u pd=1.18u
-xu5_31 bit5 dac_ref gnd gnd sg13_hv_nmos w=0.25u l=2u ng=1 as=0.085p ad=0.085p ps=1.18u pd=1.18u
-
-* bit 4, 16 units
-xu4_0 bit4 dac_ref gnd gnd sg13_hv_nmos w=0.25u l=2u ng=1 as=0.085p ad=0.085p ps=1.18u pd=1.18u
-xu4_1 bit4 dac_ref gnd gnd sg13_hv_nmos w=0.25u l=2u ng=1 as=0.085p ad=0.085p ps=1.18u pd=1.18u
-xu4_2 bit4 dac_ref gnd gnd sg13_hv_nmos w=0.25u l=2u ng=1 as=0.085p ad=0.085p ps=1.18u pd=1.18u
-xu4_3 bit4 dac_ref gnd gnd sg13_hv_nmos w=0.25u l=2u ng=1 as=0.085p ad=0.085p ps=1.18u pd=1.18u
-xu4_4 bit4 dac_ref gnd gnd sg13_hv_nmos w=0.25u l=2u ng=1 as=0.085p ad=0.085p ps=1.18u pd=1.18u
-xu4_5 bit4 dac_ref gnd gnd sg13_hv_nmos w=0.25u l=2u ng=1 as=0.085p ad=0.085p ps=1.18u pd=1.18u
-xu4_6 bit4 dac_ref gnd gnd sg13_hv_nmos w=0.25u l=2u ng=1 as=0.085p ad=0.085p ps=1.18u pd=1.18u
-xu4_7 bit4 dac_ref gnd gnd sg13_hv_nmos w=0.25u l=2u ng=1 as=0.085p ad=0.085p ps=1.18u pd=1.18u
-xu4_8 bit4 dac_ref gnd gnd sg13_hv_nmos w=0.25u l=2u ng=1 as=0.085p ad=0.085p ps=1.18u pd=1.18u
-xu4_9 bit4 dac_ref gnd gnd sg13_hv_nmos w=0.25u l=2u ng=1 as=0.085p ad=0.085p ps=1.18u pd=1.18u
-xu4_10 bit4 dac_ref gnd gnd sg13_hv_nmos w=0.25u l=2u ng=1 as=0.085p ad=0.085p ps=1.18u pd=1.18u
-xu4_11 bit4 dac_ref gnd gnd sg13_hv_nmos w=0.25u l=2u ng=1 as=0.085p ad=0.085p ps=1.18u pd=1.18u
-xu4_12 bit4 dac_ref gnd gnd sg13_hv_nmos w=0.25u l=2u ng=1 as=0.085p ad=0.085p ps=1.18u pd=1.18u
-xu4_13 bit4 dac_ref gnd gnd sg13_hv_nmos w=0.25u l=2u ng=1 as=0.085p ad=0.085p ps=1.18u pd=1.18u
-xu4_14 bit4 dac_ref gnd gnd sg13_hv_nmos w=0.25u l=2u ng=1 as=0.085p ad=0.085p ps=1.18u pd=1.18u
-xu4_15 bit4 dac_ref gnd gnd sg13_hv_nmos w=0.25u l=2u ng=1 as=0.085p ad=0.085p ps=1.18u pd=1.18u
-
-* bit 3, 8 units
-xu3_0 bit3 dac_ref gnd gnd sg13_hv_nmos w=0.25u l=2u ng=1 as=0.085p ad=0.085p ps=1.18u pd=1.18u
-xu3_1 bit3 dac_ref gnd gnd sg13_hv_nmos w=0.25u l=2u ng=1 as=0.085p ad=0.085p ps=1.18u pd=1.18u
-xu3_2 bit3 dac_ref gnd gnd sg13_hv_nmos w=0.25u l=2u ng=1 as=0.085p ad=0.085p ps=1.18u pd=1.18u
-xu3_3 bit3 dac_ref gnd gnd sg13_hv_nmos w=0.25u l=2u ng=1 as=0.085p ad=0.085p ps=1.18u pd=1.18u
-xu3_4 bit3 dac_ref gnd gnd sg13_hv_nmos w=0.25u l=2u ng=1 as=0.085p ad=0.085p ps=1.18u pd=1.18u
-xu3_5 bit3 dac_ref gnd gnd sg13_hv_nmos w=0.25u l=2u ng=1 as=0.085p ad=0.085p ps=1.18u pd=1.18u
-xu3_6 bit3 dac_ref gnd gnd sg13_hv_nmos w=0.25u l=2u ng=1 as=0.085p ad=0.085p ps=1.18u pd=1.18u
-xu3_7 bit3 dac_ref gnd gnd sg13_hv_nmos w=0.25u l=2u ng=1 as=0.085p ad=0.085p ps=1.18u pd=1.18u
-
-* bit 2, 4 units
-xu2_0 bit2 dac_ref gnd gnd sg13_hv_nmos w=0.25u l=2u ng=1 as=0.085p ad=0.085p ps=1.18u pd=1.18u
-xu2_1 bit2 dac_ref gnd gnd sg13_hv_nmos w=0.25u l=2u ng=1 as=0.085p ad=0.085p ps=1.18u pd=1.18u
-xu2_2 bit2 dac_ref gnd gnd sg13_hv_nmos w=0.25u l=2u ng=1 as=0.085p ad=0.085p ps=1.18u pd=1.18u
-xu2_3 bit2 dac_ref gnd gnd sg13_hv_nmos w=0.25u l=2u ng=1 as=0.085p ad=0.085p ps=1.18u pd=1.18u
-
-* bit 1, 2 units
-xu1_0 bit1 dac_ref gnd gnd sg13_hv_nmos w=0.25u l=2u ng=1 as=0.085p ad=0.085p ps=1.18u pd=1.18u
-xu1_1 bit1 dac_ref gnd gnd sg13_hv_nmos w=0.25u l=2u ng=1 as=0.085p ad=0.085p ps=1.18u pd=1.18u
-
-* bit 0, 1 unit
-xu0_0 bit0 dac_ref gnd gnd sg13_hv_nmos w=0.25u l=2u ng=1 as=0.085p ad=0.085p ps=1.18u pd=1.18u
+* Each bit is one device of unit fingers rather than repeated units, which cuts the whole bench's
+* time by about a quarter. The kit scales threshold and mobility mismatch with the whole gate area,
+* and 150 draws a bit gave the same current spread for both forms.
+xu5 bit5 dac_ref gnd gnd sg13_hv_nmos w=8u l=2u ng=32 as=1.595p ad=1.52p ps=21.26u pd=20.16u   ; 32 units
+xu4 bit4 dac_ref gnd gnd sg13_hv_nmos w=4u l=2u ng=16 as=0.835p ad=0.76p ps=11.18u pd=10.08u   ; 16 units
+xu3 bit3 dac_ref gnd gnd sg13_hv_nmos w=2u l=2u ng=8 as=0.455p ad=0.38p ps=6.14u pd=5.04u      ; 8 units
+xu2 bit2 dac_ref gnd gnd sg13_hv_nmos w=1u l=2u ng=4 as=0.265p ad=0.19p ps=3.62u pd=2.52u      ; 4 units
+xu1 bit1 dac_ref gnd gnd sg13_hv_nmos w=0.5u l=2u ng=2 as=0.17p ad=0.095p ps=2.36u pd=1.26u    ; 2 units
+xu0 bit0 dac_ref gnd gnd sg13_hv_nmos w=0.25u l=2u ng=1 as=0.085p ad=0.085p ps=1.18u pd=1.18u  ; 1 unit
 
 .ends
