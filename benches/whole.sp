@@ -22,8 +22,9 @@ rrst rst_drive rst_n 50
 * STEP CONTROL
 * The XSPICE devices would cut trtol to 1 for the whole circuit, so xtrtol puts it back to 7. Trap
 * needs about 40% fewer time points than gear at the same tolerance. At trtol 7 it reads the gain
-* 0.07 dB below its own value at trtol 1, with the same code and offsets within 0.04 mV.
-.options method=trap klu
+* 0.07 dB below its own value at trtol 1, with the same code and offsets within 0.04 mV. KLU stays
+* off, because with trap it stopped a mismatch draw at 36 ns with a time step too small on the LO.
+.options method=trap
 
 .control
 set xtrtol=7
