@@ -1,6 +1,4 @@
 #!/usr/bin/env python3
-"""Figures of the mixer, compression, lo_drive and whole benches from the waveforms that their decks write."""
-
 import math
 import os
 import sys
@@ -48,7 +46,7 @@ def conversion(folder, data_file, stimulus_file):
 
 
 def mixer(folder):
-    return conversion(folder, "mixer.txt", "stimulus.txt")
+    return conversion(folder, "mixer.txt", "mixer_stimulus.txt")
 
 
 def compression(folder):
@@ -60,8 +58,8 @@ def compression(folder):
 
 
 def lo_drive(folder):
-    full = conversion(folder, "full.txt", "stimulus.txt")
-    half = conversion(folder, "half.txt", "stimulus.txt")
+    full = conversion(folder, "full.txt", "full_stimulus.txt")
+    half = conversion(folder, "half.txt", "half_stimulus.txt")
     return {"gain_full_db": full["gain_db"], "gain_half_db": half["gain_db"], "drop_db": full["gain_db"] - half["gain_db"]}
 
 
@@ -93,13 +91,15 @@ def noise(folder):
 
 
 # WHOLE BENCH
+# The windows follow a search that raises done on its 13th rising clock edge, at about 128.1 ns.
+# A later done fails the run instead of moving the windows.
 
-RELEASE = 103e-9       # reset released on a falling clock edge
-PERIOD = 2e-9
+RELEASE = 103e-9                # reset released on a falling clock edge
 BEFORE = (102e-9, 103e-9)
-AFTER = (136e-9, 137e-9)
-LEAKAGE = (137e-9, 139e-9)
-GAIN = (141e-9, 145e-9)
+TRIMMED = (129.5e-9, 131.5e-9)  # offset after trim and clock leakage, RF off
+GAIN = (133.5e-9, 135.5e-9)
+DONE_LEAD = 1e-9
+IF_SETTLING = 2e-9
 
 
 def rising_edges(time, value, threshold):
@@ -110,14 +110,20 @@ def rising_edges(time, value, threshold):
     return time[index] + (threshold - left) / (right - left) * (time[index + 1] - time[index])
 
 
-def cycles_to_done(time, clock, done, threshold, release):
-    """Rising clock edges from release up to and including the one that raised done."""
+def done_time(time, done, threshold, release):
+    """First rise of done after reset release."""
     finished = rising_edges(time, done, threshold)
     finished = finished[finished > release]
     if not len(finished):
         raise MeasureError("done never rose after reset release")
+    return finished[0]
+
+
+def cycles_to_done(time, clock, done, threshold, release):
+    """Rising clock edges from release up to and including the one that raised done."""
+    finished = done_time(time, done, threshold, release)
     edges = rising_edges(time, clock, threshold)
-    return int(((edges > release) & (edges <= finished[0])).sum())
+    return int(((edges > release) & (edges <= finished)).sum())
 
 
 def crossings(time, value, threshold):
@@ -176,18 +182,30 @@ def whole(folder):
     logic = measure.read_wrdata(folder / "decision.txt", ["busy", "cmp"])
     levels = stimulus(folder, "stimulus.txt")
     time, signal = data["time"], data["if"]
+    threshold = levels["vdd_logic"] / 2
     if len(logic["time"]) != len(time) or np.any(logic["time"] != time):
         raise MeasureError("decision.txt and whole.txt hold different time points")
-    setup, delay = decision_timing(time, data["clock"], logic["busy"], logic["cmp"], data["done"], levels["vdd_logic"] / 2)
-    leakage = measure.phasor(time, signal, IF_HZ, *LEAKAGE)
+
+    finished = done_time(time, data["done"], threshold, RELEASE)
+    if finished > TRIMMED[0] - DONE_LEAD:
+        raise MeasureError(f"done rose at {1e9 * finished:.3f} ns, less than {1e9 * DONE_LEAD:g} ns before "
+                           f"the trimmed offset window at {1e9 * TRIMMED[0]:g} ns")
+    if "rf_delay" not in levels:
+        raise MeasureError("the stimulus file gives no RF start time")
+    latest = GAIN[0] - IF_SETTLING
+    if not TRIMMED[1] - 1e-12 < levels["rf_delay"] < latest + 1e-12:
+        raise MeasureError(f"the RF came on at {1e9 * levels['rf_delay']:g} ns, outside {1e9 * TRIMMED[1]:g} to {1e9 * latest:g} ns")
+    setup, delay = decision_timing(time, data["clock"], logic["busy"], logic["cmp"], data["done"], threshold)
+
+    leakage = measure.phasor(time, signal, IF_HZ, *TRIMMED)
     wanted = measure.phasor(time, signal, IF_HZ, *GAIN) - leakage
     return {
         "offset_before_mv": 1e3 * abs(measure.mean(time, signal, *BEFORE)),
-        "offset_after_mv": 1e3 * abs(measure.mean(time, signal, *AFTER)),
+        "offset_after_mv": 1e3 * abs(measure.mean(time, signal, *TRIMMED)),
         "leakage_mv": 1e3 * abs(leakage),
         "gain_db": measure.db(abs(wanted) / levels["arf"]),
         "idd_ma": -1e3 * measure.mean(time, data["supply"], *GAIN),
-        "cal_cycles": cycles_to_done(time, data["clock"], data["done"], levels["vdd_logic"] / 2, RELEASE),
+        "cal_cycles": cycles_to_done(time, data["clock"], data["done"], threshold, RELEASE),
         "cmp_setup_ns": 1e9 * setup,
         "cmp_delay_ns": 1e9 * delay,
     }
