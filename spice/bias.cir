@@ -28,50 +28,70 @@ xm_pullup start gnd vcc vcc sg13_hv_pmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=
 xm_sense start core_gate gnd gnd sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; pulls start to ground once the core gate is up
 xm_inject flat_gate start core_base gnd sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; draws the flat diode into the unit device while start is high
 
-* VBE/R COPY
-xm_ctat ctat_gate core_gate ctat_source gnd sg13_hv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u ; 20 uA at 2 uA/um, source at VBE
-xr_ctat ctat_source gnd gnd rppd w=0.5u l=75.54u ; 38.5 kohm, VBE/R
-xr_ctat_diode vcc ctat_diode_source gnd rppd w=1u l=28.92u ; 0.15 V at 20 uA
-xm_ctat_diode ctat_gate ctat_gate ctat_diode_source vcc sg13_hv_pmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u ; diode of the VBE/R current
-c_ctat_gate ctat_gate gnd 3f ; wire estimate
+* PTAT COPY
+* The copy leg repeats the PTAT leg device for device, with its collectors held at the same level
+* by a cascode, so it carries exactly the PTAT current.
+xq_copy1 copy_collector core_base copy_emitter gnd npn13G2 Nx=1 ; one per PTAT device
+xq_copy2 copy_collector core_base copy_emitter gnd npn13G2 Nx=1
+xq_copy3 copy_collector core_base copy_emitter gnd npn13G2 Nx=1
+xq_copy4 copy_collector core_base copy_emitter gnd npn13G2 Nx=1
+xq_copy5 copy_collector core_base copy_emitter gnd npn13G2 Nx=1
+xq_copy6 copy_collector core_base copy_emitter gnd npn13G2 Nx=1
+xq_copy7 copy_collector core_base copy_emitter gnd npn13G2 Nx=1
+xq_copy8 copy_collector core_base copy_emitter gnd npn13G2 Nx=1
+xr_copy copy_emitter gnd gnd rppd w=1u l=13.07u ; same as the PTAT resistor
+xm_copy_cascode ptat_gate core_gate copy_collector gnd sg13_hv_nmos w=14u l=1u ng=1 as=4.76p ad=4.76p ps=28.68u pd=28.68u ; same as the PTAT cascode
+xr_ptat_diode vcc ptat_source gnd rppd w=1u l=22.46u ; 0.15 V at 25.5 uA
+xm_ptat_diode ptat_gate ptat_gate ptat_source vcc sg13_hv_pmos w=6.4u l=1u ng=1 as=2.176p ad=2.176p ps=13.48u pd=13.48u ; PTAT diode, 4 uA/um
+c_ptat_gate ptat_gate gnd 5f ; wire estimate
 
 * TAIL
-* The tail reference takes equal flat and VBE/R shares. The flat share alone would follow 1/rppd
-* and move the tails by 9 % at the slow and fast corners. With the mix they hold 1.5 mA within
-* 2 % there, but at one process they still move from +9 % at -20 C to -11 % at 85 C.
-xr_tail_flat vcc tail_flat_source gnd rppd w=1u l=11.4u ; 0.15 V at 50 uA
-xm_tail_flat tail_drive flat_gate tail_flat_source vcc sg13_hv_pmos w=12.5u l=1u ng=1 as=4.25p ad=4.25p ps=25.68u pd=25.68u ; 50 uA flat share
-xr_tail_ctat vcc tail_ctat_source gnd rppd w=1u l=11.4u ; 0.15 V at 50 uA
-xm_tail_ctat tail_drive ctat_gate tail_ctat_source vcc sg13_hv_pmos w=12.5u l=1u ng=1 as=4.25p ad=4.25p ps=25.68u pd=25.68u ; 50 uA VBE/R share
-xr_tail_shift tail_drive tail_collector gnd rppd w=1u l=23.08u ; 6 kohm, 0.6 V drop keeps the reference VCE near 1.2 V
-xq_tail tail_collector tail tail_emitter gnd npn13G2 Nx=1 ; tail reference at 100 uA
-xr_tail tail_emitter gnd gnd rppd w=1u l=4.7u ; 1.27 kohm, sets 1.5 mA in the 35 ohm tails
+* The tails carry a PTAT current, which holds the gain when hot and gives the I quad room when cold.
+* The reference is one Nx=1 device at half the current of an Nx=2 tail, with twice the emitter
+* resistor, so both run at the same density and the tails copy its PTAT current at any HBT corner.
+* An npn cascode from bias_rf holds its collector where the RF emitters hold the tail collectors,
+* so that its self-heating matches theirs.
+xr_tail_source vcc tail_source gnd rppd w=4u l=2.62u ; 0.15 V at 800 uA
+xm_tail_source tail_drive ptat_gate tail_source vcc sg13_hv_pmos w=200u l=1u ng=8 as=45.5p ad=38p ps=253.52u pd=203.04u ; 800 uA, 31.4 times the PTAT diode
+xr_tail_shift tail_drive tail_cascode gnd rppd w=2u l=3.08u ; 0.42 kohm, 0.34 V keeps the cascode under 1.5 V at -20 C
+xq_tail_cascode tail_cascode bias_rf tail_collector gnd npn13G2 Nx=1 ; collector level of the tails
+xq_tail tail_collector tail tail_emitter gnd npn13G2 Nx=1 ; tail reference at 800 uA, the density of the 1.6 mA tails
+xr_tail tail_emitter gnd gnd rppd w=5u l=1.1u ; 70 ohm, twice the 35 ohm tail resistors
 xm_tail_helper vcc tail_drive tail gnd sg13_hv_nmos w=20u l=1u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u ; follower for the tail bases
 xr_tail_bleed tail gnd gnd rppd w=0.5u l=39.11u ; 20 kohm, 50 uA keeps the follower fast
 xc_tail_drive tail_drive gnd cap_cmim w=25.8u l=25.8u ; 1 pF, dominant pole of the tail loop
 
 * RF REPLICA
 * An NMOS follower needs about 1.3 V of gate drive here at -20 C because of body effect, which
-* leaves the replica PMOS no headroom at 3.135 V. The follower is an npn with a diode in its collector.
+* leaves the replica PMOS no headroom at 3.135 V. The follower is an npn with a resistor in its
+* collector and a flat sink below it, so it always carries about 0.23 mA. A diode in its collector
+* carried too little current and stalled the self-heating model at 85 C.
 xr_replica_source vcc replica_source gnd rppd w=4u l=2.54u ; 0.15 V at 825 uA
 xm_replica replica_drive flat_gate replica_source vcc sg13_hv_pmos w=206u l=1u ng=9 as=42.57p ad=42.57p ps=232.6u pd=232.6u ; 825 uA, 0.55 of the density of the Nx=1 RF device at 1.5 mA
 xr_replica_shift replica_drive replica_collector gnd rppd w=1u l=2.56u ; 0.73 kohm, 0.6 V drop keeps the replica VCE near 1 V
 xq_replica replica_collector bias_rf replica_emitter gnd npn13G2 Nx=1 ; VBE replica of the RF pair
 xr_replica replica_emitter gnd gnd rppd w=2u l=6.29u ; 0.84 kohm, 0.7 V at 825 uA
 xq_rf_follower follower_collector replica_drive bias_rf gnd npn13G2 Nx=1 ; drives bias_rf
-xq_rf_drop vcc vcc follower_collector gnd npn13G2 Nx=2 ; diode drop keeps the follower VCE under 1.5 V, Nx 2 because Nx 1 stalled the self-heating model at 85 C
-xr_rf_bleed bias_rf gnd gnd rppd w=1u l=26.97u ; 7 kohm, sinks the divider current so the follower stays on
+xr_rf_drop vcc follower_collector gnd rppd w=1u l=11.4u ; 3 kohm, 0.7 V at 230 uA keeps the follower VCE under 1.5 V
+xm_rf_sink bias_rf sink_gate gnd gnd sg13_hv_nmos w=40u l=2u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u ; 400 uA, 20 times the sink diode
+xr_sink_source vcc sink_source gnd rppd w=1u l=28.92u ; 0.15 V at 20 uA
+xm_sink_source sink_gate flat_gate sink_source vcc sg13_hv_pmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u ; 20 uA flat copy
+xm_sink_diode sink_gate sink_gate gnd gnd sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; sink diode
 xc_replica_drive replica_drive gnd cap_cmim w=31.6u l=31.6u ; 1.5 pF, dominant pole of the replica loop
 xc_rf bias_rf gnd cap_cmim w=44.7u l=44.7u ; 3 pF against RF ripple
 
 * ROW LEVELS
 xr_top vcc bias_i gnd rppd w=4u l=12.3u ; 0.81 kohm, 0.15 V below vcc gives the I quad room for the LO ripple
-xr_iq bias_i bias_q gnd rppd w=1u l=23.94u ; 6.2 kohm, puts bias_q 0.38 of the way from bias_rf to bias_i
-xr_qrf bias_q bias_rf gnd rppd w=1u l=14.44u ; 3.8 kohm, 170 uA in the divider gives bias_q a 2.4 kohm source
+xr_iq bias_i bias_q gnd rppd w=1u l=22.62u ; 5.92 kohm, puts bias_q 0.41 of the way from bias_rf to bias_i
+xr_qrf bias_q bias_rf gnd rppd w=1u l=15.54u ; 4.08 kohm, 170 uA in the divider gives bias_q a 2.4 kohm source
 
 * REFERENCES
 xr_buf vcc buf_source gnd rppd w=1u l=5.57u ; 0.15 V at 100 uA
-xm_buf buf_ref flat_gate buf_source vcc sg13_hv_pmos w=25u l=1u ng=1 as=8.5p ad=8.5p ps=50.68u pd=50.68u ; 100 uA into the buffer's NMOS diode
-xr_dac vcc dac_source gnd rppd w=1u l=20.58u ; 0.15 V at 28 uA
-xm_dac dac_ref flat_gate dac_source vcc sg13_hv_pmos w=7u l=1u ng=1 as=2.38p ad=2.38p ps=14.68u pd=14.68u ; 28 uA into the DAC's NMOS diode
+xm_buf buf_ref ptat_gate buf_source vcc sg13_hv_pmos w=25u l=1u ng=1 as=8.5p ad=8.5p ps=50.68u pd=50.68u ; 100 uA PTAT into the buffer's NMOS diode, so its gain is an rppd ratio
+* The DAC current is two thirds flat and one third PTAT. The PTAT share makes up for the buffer
+* gain, which falls when hot, so the LSB holds its window over temperature.
+xr_dac_flat vcc dac_flat_source gnd rppd w=1u l=51.8u ; 0.15 V at 11.1 uA
+xm_dac_flat dac_ref flat_gate dac_flat_source vcc sg13_hv_pmos w=2.8u l=1u ng=1 as=0.952p ad=0.952p ps=6.28u pd=6.28u ; 11.1 uA flat share
+xr_dac_ptat vcc dac_ptat_source gnd rppd w=0.5u l=52.3u ; 0.15 V at 5.5 uA
+xm_dac_ptat dac_ref ptat_gate dac_ptat_source vcc sg13_hv_pmos w=1.38u l=1u ng=1 as=0.4692p ad=0.4692p ps=3.44u pd=3.44u ; 5.5 uA PTAT share
 .ends bias

@@ -21,7 +21,7 @@ xq6 x1 qn c2 gnd npn13G2 Nx=1
 * RF PAIR
 xq1 c1 bp e1 gnd npn13G2 Nx=1 ; fT 330 GHz at 1.5 mA
 xq2 c2 bn e2 gnd npn13G2 Nx=1
-xrdeg e1 e2 gnd rppd w=4u l=0.5u ; 30 ohm between emitters, no DC drop across it
+xrdeg e1 e2 gnd rppd w=4u l=0.5u ; 50 ohm between emitters with the contacts, no DC drop across it
 
 * TAILS
 xq11 e1 tail t1 gnd npn13G2 Nx=2

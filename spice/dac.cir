@@ -2,7 +2,7 @@
 * vcc has no device on it. The cells draw their whole current from the core loads.
 
 * MIRROR REFERENCE
-xref dac_ref dac_ref gnd gnd sg13_hv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; 28 uA port load
+xref dac_ref dac_ref gnd gnd sg13_hv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; 16.6 uA port load
 cref dac_ref gnd 20f                     ; wire estimate, gate line across the array
 
 * SWITCHES
@@ -23,7 +23,7 @@ csw5 bit5 gnd 6f                         ; wire estimate
 csw4 bit4 gnd 4f                         ; wire estimate
 
 * UNIT CELLS
-* A unit is one 0.25/2 device at 8.3 uA. At this width its ratio to the reference holds within 1%
+* A unit is one 0.25/2 device at 4.9 uA. At this width its ratio to the reference holds within 1%
 * over corners, where 0.5 um drifts by 5%, and the small gate area lets dac_ref settle quickly.
 
 * bit 5, 32 units

@@ -22,13 +22,13 @@ xq2a pair_p base_n emitter_n gnd npn13G2 Nx=1
 xq2b pair_p base_n emitter_n gnd npn13G2 Nx=1
 xq2c pair_p base_n emitter_n gnd npn13G2 Nx=1
 xq2d pair_p base_n emitter_n gnd npn13G2 Nx=1
-xre1 emitter_p tail gnd rppd w=8u l=2.67u b=0  ; 95 ohm, about 0.2 dB compression at 170 mV in
-xre2 emitter_n tail gnd rppd w=8u l=2.67u b=0
+xre1 emitter_p tail gnd rppd w=8u l=1.08u b=0  ; 44 ohm, gain 4 with the PTAT tail
+xre2 emitter_n tail gnd rppd w=8u l=1.08u b=0
 xtail tail buf_ref gnd gnd sg13_hv_nmos w=80u l=1u ng=20 as=16.4p ad=15.2p ps=96.2u pd=87.6u   ; 20 reference fingers, 2 mA
 ctail tail gnd 5f                              ; wire estimate
 
 * LOADS
-xrc1 vcc pair_p gnd rppd w=4u l=4.95u b=0      ; 340 ohm, gain 2.4 for a 3.6 mV DAC step at the output
+xrc1 vcc pair_p gnd rppd w=4u l=4.95u b=0      ; 340 ohm, gain 4 for a 3.6 mV DAC step at the output
 xrc2 vcc pair_n gnd rppd w=4u l=4.95u b=0
 cpair1 pair_p gnd 4f                           ; wire estimate
 cpair2 pair_n gnd 4f                           ; wire estimate
