@@ -64,7 +64,7 @@ xc_tail_drive tail_drive gnd cap_cmim w=25.8u l=25.8u ; 1 pF, dominant pole of t
 * RF REPLICA
 * An NMOS follower needs about 1.3 V of gate drive here at -20 C because of body effect, which
 * leaves the replica PMOS no headroom at 3.135 V. The follower is an npn with a resistor in its
-* collector and a flat sink below it, so it always carries about 0.23 mA. A diode in its collector
+* collector and a flat sink below it, so it always carries 0.25 to 0.3 mA. A diode in its collector
 * carried too little current and stalled the self-heating model at 85 C.
 xr_replica_source vcc replica_source gnd rppd w=4u l=2.54u ; 0.15 V at 825 uA
 xm_replica replica_drive flat_gate replica_source vcc sg13_hv_pmos w=206u l=1u ng=9 as=42.57p ad=42.57p ps=232.6u pd=232.6u ; 825 uA, 0.55 of the density of the Nx=1 RF device at 1.5 mA
@@ -72,8 +72,8 @@ xr_replica_shift replica_drive replica_collector gnd rppd w=1u l=2.56u ; 0.73 ko
 xq_replica replica_collector bias_rf replica_emitter gnd npn13G2 Nx=1 ; VBE replica of the RF pair
 xr_replica replica_emitter gnd gnd rppd w=2u l=6.29u ; 0.84 kohm, 0.7 V at 825 uA
 xq_rf_follower follower_collector replica_drive bias_rf gnd npn13G2 Nx=1 ; drives bias_rf
-xr_rf_drop vcc follower_collector gnd rppd w=1u l=11.4u ; 3 kohm, 0.7 V at 230 uA keeps the follower VCE under 1.5 V
-xm_rf_sink bias_rf sink_gate gnd gnd sg13_hv_nmos w=40u l=2u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u ; 400 uA, 20 times the sink diode
+xr_rf_drop vcc follower_collector gnd rppd w=1u l=11.4u ; 3 kohm, 0.75 to 0.9 V keeps the follower VCE under 1.5 V
+xm_rf_sink bias_rf sink_gate gnd gnd sg13_hv_nmos w=40u l=2u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u ; 0.37 to 0.46 mA, 20 times the sink diode
 xr_sink_source vcc sink_source gnd rppd w=1u l=28.92u ; 0.15 V at 20 uA
 xm_sink_source sink_gate flat_gate sink_source vcc sg13_hv_pmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u ; 20 uA flat copy
 xm_sink_diode sink_gate sink_gate gnd gnd sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; sink diode
