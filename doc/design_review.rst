@@ -15,7 +15,7 @@ The plan was reviewed before design by reviewers who had no part in it and got o
    * - R1
      - The comparator clocked by clk AND busy fires on the rising edge, 150 ps after the DAC moves, and decides on the previous code. At +20 mV untrimmed the search ends at code 48 with -37.6 mV.
      - serious
-     - The comparator clock is busy AND NOT clk, so it evaluates in the low half-cycle. The gate is formed before the clock shifter (see S2).
+     - The comparator clock is busy AND NOT clk, so it evaluates in the low half-cycle. The gate is formed before the clock shifter (see S2). The clock phase changed again later, as the review of the comparator clock phase below describes.
      - whole bench, offset row over mismatch at three corners. The logic bench case with a late comparator is not built yet.
    * - R2
      - ngspice's bridge and d_cosim defaults add 2.65 ns to a 2 ns cycle, so every bit is decided one trial late and the shifters see 1.0 V.
@@ -65,10 +65,112 @@ The plan was reviewed before design by reviewers who had no part in it and got o
    * - S2
      - The comparator clock kept running at the IF frequency after calibration on the supply of the core loads, and its leakage would count as gain.
      - serious
-     - The clock shifter takes clk OR NOT busy, so it rests high after calibration. The whole bench reads the 500 MHz phasor over 137 to 139 ns with RF off and subtracts it from the gain reading.
+     - The clock shifter rests high while busy is low, so nothing toggles after calibration. The whole bench reads the 500 MHz phasor over 129.5 to 131.5 ns, after done, with RF off and subtracts it from the gain reading.
      - whole bench prints leakage_mv beside gain_db, and the project's own clock_leakage row holds it under 1 mV at three corners.
    * - S3
      - The start-up row passed a bias that settles at a third of its current, because it compared the currents only with themselves at 2 us.
      - serious
      - The startup bench prints settle_ns only when the tail and DAC reference currents at 2 us are within 5% of the fully started state at that corner.
      - startup bench, startup row. With the start-up injector removed the bench printed 375 ns, so the row fails.
+
+Review of the first cut
+-----------------------
+
+The first cut was run outside the project at corners and crossings that the locked corners do not pair, with the project's own benches. Each case below is mended at its cause, and no limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 10 30 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - C1
+     - The mixer gain fell to 1.9 dB at sf, 3.135 V, 85 C with res and hbt wcs, and to 2.0 dB at ss, 3.3 V, 85 C with hbt wcs, against 6 dB. The tail reference ran at 7.5 times lower density than the tails, so its delta-VBE cut the tail current by up to a quarter when hot.
+     - serious
+     - The tails copy a PTAT current through a reference at their own density, whose collector a cascode from bias_rf holds at the tails' level. The IF buffer has a PTAT tail and 44 ohm emitter resistors, for a gain near 4.
+     - mixer bench, the project's own gain_slow_hot row at slow and 85 C, in both configurations (6.74 dB on the extracted core in a run outside CI). The crossings are in the crossings record.
+   * - C2
+     - At tt, 3.135 V, 85 C with the wcs HBT the mixer bench stopped at 70 ns on the diode npn in the RF follower's collector, whose temperature limiting received NaN. The headroom bench stopped on the same device at 3.465 V and 85 C.
+     - serious
+     - The diode npn is replaced by a 3 kohm collector resistor, and a flat 0.4 mA NMOS sink sets the follower's current. The bench still stopped on the step into the LO start with gear, on whichever npn was checked first, so the mixer and headroom decks use trapezoidal steps.
+     - mixer bench at fast and 3.135 V (the project's own gain_fast_low row, 13.47 dB in a run outside CI), headroom bench at 3.135 V and 85 C (vce_min_hot row) and at 3.465 V and 85 C (vce_max row). make crossings runs the tt case.
+   * - C3
+     - The DAC LSB reached 4.03 mV at fs, 3.465 V, -20 C with bcs res and hbt, against at most 4.0, and 3.32 mV at sf hot, close to the 3.23 mV floor.
+     - moderate
+     - The DAC reference is two thirds flat and one third PTAT, and the unit is 4.9 uA, which puts the LSB at 3.61 mV at typical.
+     - dac bench at three corners (dac_lsb row) and at four crossings in make crossings, 3.34 to 3.88 mV in runs outside CI.
+   * - C4
+     - vce_min was 0.476 V at tt and 0.457 V at ff against 0.5 V at 3.135 V and -20 C, with the tail current 13 to 29 % high when cold.
+     - serious
+     - The PTAT tail carries less current when cold, and the Q row moved from 0.38 to 0.41 of the way up from the RF level. The second attempt is recorded.
+     - headroom bench, vce_min row at 3.135 V and -20 C (0.52 V or more in runs outside CI). The hot case at 3.135 V and 85 C is the own vce_min_hot row, missed and pending.
+   * - C5
+     - The whole bench cost 1420 to 1650 CPU seconds a run and CI took 83 to 93 minutes on 8 cores. The 61 GHz LO sets the step, and the XSPICE devices cut trtol from 7 to 1 for the whole circuit.
+     - serious
+     - The whole bench uses trapezoidal steps with xtrtol 7, ends 7.5 ns earlier with windows that follow done, and each DAC bit is one multi-finger device.
+     - the CPU time table of the design notes. 412 s at typical against 1647 s, with the same code and cycle count, offsets within 0.03 mV and the gain 0.05 dB lower, in runs outside CI with other runs sharing the machine.
+   * - C6
+     - At slow the comparator decision reached the logic about 0.1 ns before its sampling edge, under the 0.18 to 0.19 ns setup of the kit's reset flip-flop before any clock tree.
+     - serious
+     - The comparator clock is NOT (clk AND busy), formed in the shifter's input devices, so the deciding evaluation starts on the rising edge a cycle after the code moves. The preamplifier loads went from 7.5 to 3 kohm so that it settles within that cycle.
+     - whole bench prints cmp_setup_ns, 1.19 ns at slow and 1.37 ns at typical (nominal runs, extracted core), and the project's own cmp_setup row holds it at 0.4 ns or more at three corners. The earliest move of cmp after an edge is 0.56 ns at fast (comparator deck copy, nominal).
+   * - C7
+     - The two bias loops (tail reference and RF replica) had no stability bench.
+     - moderate
+     - A command bench opens each loop at its named net in its own copy of the bias netlist and injects by Tian's method in .ac. The loop's sign and static gain come from two operating points, because the self-heating npn gives .ac a wrong low-frequency gain.
+     - stability bench, stability row at three corners. It stops at two crossings (pending).
+   * - C8
+     - The Python files opened with summary docstrings, and three decks repeated their save, wrdata and tail lines.
+     - minor
+     - The summary docstrings are gone, and the mixer, compression and lo_drive decks source one shared control script.
+     - the mixer gain at typical was 8.49572 dB before and after the shared script (first-cut bias, runs outside CI).
+
+Review of the comparator clock phase
+------------------------------------
+
+The change makes the comparator clock NOT (clk AND busy), so that the deciding evaluation starts a whole cycle after the code moves. It was read before simulation by a reviewer who had no part in it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 45 10 45
+
+   * - Finding
+     - Severity
+     - Fix or reason for none
+   * - The preamplifier's time constant (7.5 kohm with 60 to 78 fF, about 0.5 ns) leaves 1.9 to 2.8 mV of lag error with a 50 ps logic delay, and 3.4 to 5.1 mV with a routed 0.35 ns.
+     - moderate
+     - The preamplifier loads are 3 kohm, for a time constant of 0.16 ns at slow. A 64 mV code step moved the decision point by about 0.12 mV with the code 50 ps or 350 ps after its edge (comparator deck copy at slow). The routed code clock-to-output is capped at 0.35 ns.
+   * - An evaluation that starts just before busy falls at the done edge runs on until about 0.5 ns after it, because the park device is weak against the keeper.
+     - minor
+     - The park device went from 1 to 16 um and the rest is documented. At fast the last evaluation ends 0.53 ns after busy falls, and at slow busy falls before clk_hv does. cmp is not read after done.
+   * - Each device of the stacked pull-down must be at least 32 um wide to keep the edge.
+     - minor
+     - The stacked pull-down devices are 40 um and 120 um.
+
+Review of the bias and buffer change
+------------------------------------
+
+The change gives the core tails a PTAT current through rppd with an equal-density reference, gives the IF buffer a PTAT tail with less emitter degeneration, scales the DAC unit, and replaces the diode npn in the RF follower's collector. It was read before simulation by a reviewer who had no part in it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 45 10 45
+
+   * - Finding
+     - Severity
+     - Fix or reason for none
+   * - No rppd or NMOS diode alone fits the RF follower's collector window at every corner.
+     - serious
+     - A 3 kohm collector resistor with a flat 0.4 mA NMOS sink. A second reading found the follower nearly saturated at 3.135 V and 85 C (VBC -0.04 to +0.11 V), and a 2 kohm resistor was tried. It did not stop the abort at the LO start, which moved to other devices, so the resistor stays and the decks use trapezoidal steps.
+   * - Scaling the DAC unit with the buffer gain would put the LSB at 4.17 mV at fs, -20 C with bcs passives. It must be centred near 3.59 mV.
+     - moderate
+     - The reference is two thirds flat and one third PTAT. A second reading worked the LSB at ff and -20 C to 3.98 mV from operating points, and the dac bench gives 3.88 mV there. Its margin against a mismatch draw of the reference device is not run, because the dac bench has no samples.
+   * - The delta-VBE over R current rises only 12.4 % from 27 to 85 C, which leaves an estimated 6.8 dB at sf hot, a thin margin.
+     - moderate
+     - The tail current is a PTAT copy through an equal-density reference, and the buffer gain near 4 makes up the rest (6.74 dB at slow and 85 C).
+   * - The tail reference must keep a VCE near 0.65 V, so that its self-heating matches the tails.
+     - minor
+     - An npn cascode from bias_rf holds the reference collector at the tails' level, for 0.62 to 0.65 V. A second reading found no saturation of the cascode at either end of the supply and temperature ranges, and no coupling between the two loops that matters.

@@ -1,6 +1,6 @@
 # Design notes
 
-These notes keep what we learned while building the first cut of Slarim on transistors: every design failure with its cause and fix, and the CPU time of the benches. Figures name the bench and the run that made them. All of them come from the schematic, since nothing is drawn yet.
+These notes keep what we learned while building Slarim on transistors: every design failure with its cause and fix, and the CPU time of the benches. Figures name the bench and the run that made them, and say whether the core was the schematic or the extracted layout. Figures from before the core was drawn come from the schematic.
 
 ## Design failures
 
@@ -8,7 +8,9 @@ These notes keep what we learned while building the first cut of Slarim on trans
 
 - **Core conversion loss.** The first core lost 8 dB from RF base to load at 122.5 GHz, where the plan booked 2 dB (mixer transient with ideal bias sources, typical). The base resistance of an Nx=1 npn13G2 (about 116 ohm) is comparable to the reactance of its base-emitter capacitance at 122.5 GHz, and a sine LO switches the quads slowly. Nx=2 for the RF pair halves the base resistance but lowers the input impedance, so the series-inductor match gave less, and Nx=2 quads were slower at 0.75 mA (-9.3 dB core). We kept Nx=1 throughout and took the loss. The whole mixer still reaches 9.0 dB at typical and 8.0 dB at slow (mixer bench, sign-off run).
 - **Input impedance probe.** The first AC probe of the RF base drove one side with the other floating and read -14 - j213 ohm, a negative real part from the capacitive emitter node. Driving both bases in antiphase gives the half-circuit value, 72 - j160 ohm, which sized the 200 pH series inductors.
-- **Headroom.** The I quad fell to 0.39 to 0.43 V collector-emitter at 3.135 V and -20 C (headroom bench, three process corners). The LO swing at the quad bases is 0.25 V a side rather than 0.2 V, and the buffer's level shift and the full DAC current put 0.2 V on the loads. The I row base moved to vcc - 0.15 V, the Q row base nearer the RF level, and the tail resistors from 66 to 35 ohm. The row is now met at ss and still missed at tt and ff, where the tail current is 13% and 29% high at -20 C. The record is in the attempts folder, and the row stands in the pending list.
+- **Headroom.** The I quad fell to 0.39 to 0.43 V collector-emitter at 3.135 V and -20 C (headroom bench, three process corners, schematic). The LO swing at the quad bases is 0.25 V a side rather than 0.2 V, and the buffer's level shift and the full DAC current put 0.2 V on the loads. The I row base moved to vcc - 0.15 V, the Q row base nearer the RF level, and the tail resistors from 66 to 35 ohm, which met the row at ss only. The PTAT tail (see the bias notes) then met it at every corner, 0.52 V or more. Both attempts are in the attempts folder.
+- **RF pair headroom.** Once the tail current fell when cold, the RF pair became the tightest device at ff on the peaks of the -22 dBm RF swing (0.48 V). The Q row moved from 0.38 to 0.41 of the way up from the RF level, which gives 0.52 V (headroom bench at 3.135 V and -20 C, fast, extracted core).
+- **Headroom when hot at low supply.** With PTAT tails the tightest case moved to 85 C. At 3.135 V and 85 C the I quad reaches 0.46 V at typical and 0.44 V at fast (headroom bench, trapezoidal steps, extracted core, one run each outside CI). The project's own vce_min_hot row holds the case, and it stands in the pending list.
 
 ### Bias
 
@@ -16,30 +18,48 @@ These notes keep what we learned while building the first cut of Slarim on trans
 - **Mirror ratios.** PMOS of different density and degeneration on one gate broke the ratios, and the replica ran at 620 uA. Every mirror PMOS now has 4 uA/um, L = 1 um and 0.15 V of degeneration.
 - **Slow power-up.** A 10 ns supply ramp took 160 to 220 ns to settle, from about 3 pF of hv gate on the mirror node behind heavy degeneration, a weak start-up pull-up and the replica loop slewing a 4 pF cap. The core current went to 80 uA, the degeneration to 0.15 V and the cap to 1.5 pF, and the pull-up was made stronger. It settles in 37 to 50 ns.
 - **Replica density.** The replica was sized for an Nx=2 RF pair and ran at 0.3 of the density of the Nx=1 devices, so the RF emitters sat 60 to 80 mV low. It now carries 825 uA, 0.55 of the RF density.
-- **Self-heating stall.** The Nx=1 diode in the follower collector stopped the headroom bench at ss, 3.465 V and 85 C with a NaN in the temperature limiting of the VBIC model, 70 ns into the run. An Nx=2 diode runs through.
+- **Self-heating stall.** The Nx=1 diode in the follower collector stopped the headroom bench at ss, 3.465 V and 85 C with a NaN in the temperature limiting of the VBIC model, 70 ns into the run. An Nx=2 diode ran through there, but stopped the mixer bench at tt, 3.135 V and 85 C with the wcs HBT and the headroom bench at typical, 3.465 V and 85 C. The follower now has a 3 kohm collector resistor and a flat 0.4 mA NMOS sink on its emitter, so it always carries 0.25 to 0.3 mA.
+- **Tail current with temperature.** The tail reference ran at 7.5 times lower density than the tails, so the tails lost a delta-VBE that grows when hot. With the slow HBT at 85 C the tails fell to 2.3 mA and the gain to 1.1 to 2 dB, while the flat and VBE/R mix left them 13 to 29% high at -20 C. The tails now copy a PTAT current through a reference at their own density, with its collector held at their level by a cascode from bias_rf. They carry 2.4 mA at slow and -20 C and 3.0 mA at slow and 85 C, and the gain at slow and 85 C is 6.7 dB (mixer bench, extracted core, run outside CI).
+- **LO start at 3.135 V and 85 C.** With the diode gone, the mixer bench at tt and ff, 3.135 V and 85 C still stopped on the step into the LO start at 70 ns, with a NaN in the self-heating of whichever npn the solver checked first. It stopped on the RF follower, then with selft=0 there on the replica, then on a buffer follower, with a 2 kohm collector resistor, at Nx=2 and with the schematic core. Every node is steady up to that step. The mixer and headroom decks now use trapezoidal steps, which run through and read the gain at typical 0.08 dB above gear (12.48 against 12.40 dB, mixer bench, extracted core).
 - **Start-up bench mismatch.** The started-state reference first used a second copy of the bias, which drew its own mismatch, so seed 2 printed no settle time. Both analyses now run on the same instances.
 
 ### IF buffer and DAC
 
 - **Buffer pair saturation.** With the pair bases tied to the core loads, the pair fell to 0.37 V collector-emitter at slow, -20 C, 167 mV input and code 0. A 0.28 V level shift (1.4 kohm rppd and a 200 uA sink on each side) fixed it, at the cost of 0.2 mA on each core load.
-- **Buffer gain.** 300/100 ohm with Nx=2 gave 1.88 instead of 2.9, from the device's own emitter resistance and high injection at 1 mA. More emitter area and 95/340 ohm give 2.42 (7.4 dB).
+- **Buffer gain.** 300/100 ohm with Nx=2 gave 1.88 instead of 2.9, from the device's own emitter resistance and high injection at 1 mA. More emitter area and 95/340 ohm gave 2.42 (7.4 dB), which left the gain at 1.9 dB when hot with the slow HBT. The emitter resistors are now 44 ohm with a PTAT tail, so the device's own emitter resistance scales with rppd and the gain stays a resistor ratio near 4. Compression at typical is 0.15 dB with 40 mV at the buffer input (compression bench, extracted core).
+- **DAC LSB window.** The LSB carries the buffer gain, which drops by about 10% from cold to hot and by 7% from the bcs to the wcs HBT. A DAC reference two thirds flat and one third PTAT holds the LSB at 3.34 to 3.88 mV over the three corners and four crossings, inside 3.23 to 4.0 mV (dac bench, extracted core). A first mix of two thirds PTAT over-corrected (3.11 mV at slow).
+- **DAC unit devices.** The 63 repeated unit devices took about a quarter of the whole bench's time. Each bit is now one device of unit fingers. The kit draws threshold and mobility mismatch over the whole gate area and one width and one length error a device, and 150 draws a bit of both forms gave the same current spread within the 6% that 150 draws resolve (0.33 against 0.34% for bit 5, 1.33 against 1.22% for bit 1, scratch operating-point deck). Any change in the device count shifts the kit's draws for every later device, so fixed-seed samples taken after such a change are new draws.
 - **DAC reference settling.** Units of four w=1u l=2u devices put 2.2 pF of gate on dac_ref, which took 215 ns to settle, and 252 devices slowed every transient. Single w=0.25u l=2u units settle in 19 ns and hold their ratio within 1% over corners.
 - **Buffer offset.** One large pair device a side gave 24 mV rms untrimmed, because the kit draws 10% emitter area per instance whatever Nx. Four Nx=1 instances a side give 12 mV rms.
 - **Compression and follower voltage.** 80 ohm degeneration compressed by 0.29 dB at 168 mV, so it went to 95 ohm. A follower then reached 1.355 V, and its collector resistor was set to 160 ohm (1.31 V).
 
 ### Comparator, shifters and logic
 
-- **Clock gate.** A 1.2 V gate ahead of the clock shifter took 650 ps, since the hv PMOS is weak at 1.2 V. clk OR NOT busy is now formed in the shifter's own input devices.
+- **Clock gate.** A 1.2 V gate ahead of the clock shifter took 650 ps, since the hv PMOS is weak at 1.2 V. The gate is formed in the shifter's own input devices.
 - **Comparator offset.** A StrongARM sized for matching alone reached 4.3 to 12 mV sigma, from the kit's per-instance spread of W and L, and its large pair could not precharge in time. A resistor-loaded NMOS preamp (gain about 10, 0.34 mA) now sits ahead of a small StrongARM, for 1.5 mV sigma.
 - **Latch hysteresis.** A NAND latch on the StrongARM outputs gave an apparent +29 mV offset, because its input capacitance depends on its state. Equal inverters now drive a NOR latch.
 - **Precharge memory.** 1 um precharge devices left a memory of the last decision. Larger devices and PMOS shorts between the sides removed it.
 - **Decision delay.** cmp arrived 0.86 ns after the clock edge at typical. Wider output inverters, latch and level_down devices bring it to 0.72 ns at typical and 0.84 to 0.91 ns at slow.
+- **Decision timing at slow.** The comparator evaluated in the low half of the second cycle of each trial, so cmp reached the logic only about 0.1 ns before the edge that took it at slow, under the 0.18 to 0.19 ns setup of the kit's reset flip-flop. The comparator clock is now NOT (clk AND busy), formed in the shifter's input devices, so the deciding evaluation starts on the rising edge a cycle after the code moved. The whole bench prints cmp_setup_ns, 1.19 ns at slow (nominal run, extracted core). The earliest move of cmp after an edge is 0.56 ns at fast, above the 0.3 ns minimum input delay (comparator deck copy). The preamplifier loads went from 7.5 to 3 kohm so that it settles within that cycle (0.16 ns at slow). This costs about 0.4 mA and raises the comparator's offset sigma from about 1.5 mV to 1.8 to 2.1 mV (comparator bench, 15 samples a corner). The logic's routed code clock-to-output must stay at or under 0.35 ns.
 - **Library name.** vlnggen writes a hidden library when given only .sv files, so the wrapper is copied as sar_cosim.v and read with -sv.
 
 ### Benches and tools
 
 - **Operating point.** The operating point of the whole analog top failed to converge in some runs (tt, 85 C, 3.465 V, and after small changes at 27 C), with NaN from the start. Every transient bench now powers up from 0 V through a 10 ns supply ramp and starts the LO and RF at 70 ns, like the whole bench.
-- **Event-driven instances halve the time step.** Any XSPICE bridge or d_cosim instance in a deck doubles the accepted time points of the analog solution (985 against 470 on a small RC deck with a 61 GHz source). The whole bench pays for it during the 45 ns with the LO running.
+- **Event-driven instances halve the time step.** Any XSPICE bridge or d_cosim instance in a deck doubles the accepted time points of the analog solution (985 against 470 on a small RC deck with a 61 GHz source).
+- **Whole bench time steps.** With trtol cut to 1 by the XSPICE devices and gear at reltol 1e-4, the 61 GHz LO forced 0.12 ps steps, 366,000 time points and 1647 s at typical. We set xtrtol=7 and trapezoidal steps, which give 0.36 ps steps and 107,000 points. Trap needs about 40% fewer points than gear at the same tolerance, and its gain converges from below: 8.557 dB at trtol 7 and 8.626 dB at trtol 1, against 8.604 dB for gear at trtol 1 (whole bench at typical, extracted core, first-cut bias, scratch runs). So we stop at trtol 7.
+- **Whole bench windows.** The search always takes 13 cycles, so the windows follow done at 128.1 ns instead of the latest allowed done. The run stops at 135.5 ns with 35.5 ns of LO, and the post script fails the run when done rises later.
+- **KLU with trap.** With trapezoidal steps and KLU one mismatch draw stopped at 36 ns with a time step too small on the LO input. Without KLU it runs through, and KLU saved no measurable time, so it stays off.
+- **Looser Newton tolerance.** reltol 7e-4 with trtol 1 kept the same step control and cut the Newton iterations by only 7%, for 2% of the time. The cost is in the number of time points, not in convergence.
+- **Stability bench at two crossings.** The stability bench stops at fast_slow_passives and slow_hbt_hot_ss, where the operating point of one opened loop meets a singular matrix before gmin stepping converges, and the bench treats that as a failed run (make crossings). It runs at the three corners and the other six crossings, with 73.6 degrees or more.
+- **Bias loop gain at fast.** The .ac loop gain of the tail reference loop at fast started at -180 degrees, which looked like positive feedback below 100 kHz. A DC sweep showed that the self-heating npn13G2 at the tail reference gives .ac an output conductance of the wrong sign (-0.2 uS, against +1.45 uS from the sweep). The crossover is unaffected. The stability bench therefore takes each loop's sign and static gain from two operating points, and its margin from the .ac run at crossover.
+
+## Drawn core
+
+- **Drawing.** The core is drawn by a short gdstk script from the kit's npn13G2 cells, with rppd and cap_cmim drawn to the schematic's sizes as the kit's PCells draw them. The right half is the mirror image of the left. Each tail is two Nx=1 cells, which LVS merges into the schematic's Nx=2 device. The loads sit in one row, mirrored, 15.2 um apart, with the four LO feeds running up between them on Metal4, so that no LO line crosses a load.
+- **Pin rules.** Ports labelled on bare wire ends broke the kit's pin rules. Each port now has its own pad on the metal and its pin layer, the size of a via pad.
+- **Riser short.** In a first draft one metal riser shorted c1 to e1, which LVS reported as a merged net. The riser was moved off the other net's strip.
+- **Wire estimates.** The schematic's wire estimates on x1, x2, c1, c2, e1 and e2 (2 to 3 fF) were removed once the core was drawn. Extraction gives 2.8 and 2.9 fF on c1 and c2, 5.4 and 5.1 fF on x1 and x2, and 4.0 fF on e1 and e2 (signoff run of the core configuration, extracted layout).
 
 ## CPU time
 
