@@ -35,7 +35,9 @@ xdac_diode dac_diode dac_diode 0 0 sg13_hv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p
 
 .control
 * RAMP FROM 0 V
-tran 1n 2u 0 1n
+* At fast the 1 ns step stopped the run at 0.5 us with a NaN in the self-heating of the PTAT unit
+* device, which is then just turning on. A 0.2 ns step runs through.
+tran 1n 2u 0 0.2n
 let last = length(time) - 1
 let tail_current = -i(vtail_collector) / 2
 let dacref = i(vdac_sense)
