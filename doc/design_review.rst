@@ -111,7 +111,7 @@ The first cut was run outside the project at corners and crossings that the lock
      - The whole bench cost 1420 to 1650 CPU seconds a run and CI took 83 to 93 minutes on 8 cores. The 61 GHz LO sets the step, and the XSPICE devices cut trtol from 7 to 1 for the whole circuit.
      - serious
      - The whole bench uses trapezoidal steps with xtrtol 7, ends 7.5 ns earlier with windows that follow done, and each DAC bit is one multi-finger device.
-     - the CPU time table of the design notes. 412 s at typical against 1647 s, with the same code and cycle count, offsets within 0.03 mV and the gain 0.05 dB lower, in runs outside CI with other runs sharing the machine.
+     - the CPU time table of the design notes. 412 s at typical against 1647 s, with the same code and cycle count, offsets within 0.03 mV and the gain 0.05 dB lower, in runs outside CI with other runs sharing the machine. In CI, with 8 runs side by side, a run takes 466 to 596 s, over the 6 minute aim, and .ci/run takes about 35 minutes.
    * - C6
      - At slow the comparator decision reached the logic about 0.1 ns before its sampling edge, under the 0.18 to 0.19 ns setup of the kit's reset flip-flop before any clock tree.
      - serious

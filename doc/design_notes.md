@@ -91,4 +91,4 @@ The whole bench took 412 s at typical on its own with two or three other runs on
 | The tests | 98 s |
 | All of `.ci/run` | 34.6 min |
 
-The set-up time is that of a machine whose packages were already installed. The planted fault of that run was the Q phase slip. It is now the DAC reference slip, whose three dac runs take about 3 minutes side by side.
+The set-up time is that of a machine whose packages were already installed. The planted fault of that run was the Q phase slip. It is now the DAC reference slip. In the next `.ci/run`, on a clean clone of commit 8d79351, the runs of the models configuration took 1914 s, its planted fault 224 s, and the whole of `.ci/run` 39.7 minutes, with exit 0.
