@@ -8,8 +8,8 @@ class MeasureError(Exception):
     pass
 
 
-def read_wrdata(path, columns):
-    """Columns of an ngspice wrdata file as {name: array}; time comes from the first pair."""
+def read_table(path, width):
+    """The numbers of a wrdata file as a 2-D array of width columns, at least two rows, all finite."""
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path} is missing")
@@ -17,15 +17,30 @@ def read_wrdata(path, columns):
         table = np.loadtxt(path, ndmin=2)
     except ValueError as error:
         raise MeasureError(f"{path} can't be read: {error}") from None
-    if table.shape[1] != 2 * len(columns) or table.shape[0] < 2:
-        raise MeasureError(f"{path} has {table.shape[1]} columns and {table.shape[0]} rows, expected {2 * len(columns)} columns")
+    if table.shape[1] != width or table.shape[0] < 2:
+        raise MeasureError(f"{path} has {table.shape[1]} columns and {table.shape[0]} rows, expected {width} columns")
     if not np.all(np.isfinite(table)):
         raise MeasureError(f"{path} holds a value that is not finite")
+    return table
+
+
+def read_wrdata(path, columns):
+    """Columns of an ngspice wrdata file as {name: array}; time comes from the first pair."""
+    table = read_table(path, 2 * len(columns))
     found = {"time": table[:, 0]}
     for index, name in enumerate(columns):
         found[name] = table[:, 2 * index + 1]
     if np.any(np.diff(found["time"]) < 0):
         raise MeasureError(f"{path}: time runs backwards")
+    return found
+
+
+def read_complex(path, columns):
+    """Complex columns of an ngspice wrdata file of an .ac run, as {name: array}; the frequency is under 'frequency'."""
+    table = read_table(path, 3 * len(columns))
+    found = {"frequency": table[:, 0]}
+    for index, name in enumerate(columns):
+        found[name] = table[:, 3 * index + 1] + 1j * table[:, 3 * index + 2]
     return found
 
 

@@ -119,9 +119,8 @@ def done_time(time, done, threshold, release):
     return finished[0]
 
 
-def cycles_to_done(time, clock, done, threshold, release):
-    """Rising clock edges from release up to and including the one that raised done."""
-    finished = done_time(time, done, threshold, release)
+def cycles_to_done(time, clock, finished, threshold, release):
+    """Rising clock edges from release up to and including the one that raised done at finished."""
     edges = rising_edges(time, clock, threshold)
     return int(((edges > release) & (edges <= finished)).sum())
 
@@ -134,26 +133,24 @@ def crossings(time, value, threshold):
     return time[index] + (threshold - left) / (right - left) * (time[index + 1] - time[index])
 
 
-def decision_timing(time, clock, busy, decision, done, threshold):
+def decision_timing(time, clock, busy, decision, finished, threshold):
     """Least setup of cmp to the edges that take it, and least delay from any clock edge to a move of cmp, in seconds.
 
     The logic spends two cycles on a trial and takes cmp on the second rising edge, counted from
-    the edge after busy rose, up to the edge that raised done. A trial in which cmp holds its level
+    the edge after busy rose, up to the edge that raised done at finished. A trial in which cmp holds its level
     sets no setup time.
     """
     started = rising_edges(time, busy, threshold)
-    finished = rising_edges(time, done, threshold)
     if not len(started):
         raise MeasureError("busy never rose")
-    finished = finished[finished > started[0]]
-    if not len(finished):
-        raise MeasureError("done never rose after busy")
+    if not finished > started[0]:
+        raise MeasureError("done rose before busy")
     every = rising_edges(time, clock, threshold)
-    edges = every[(every > started[0]) & (every <= finished[0])]
+    edges = every[(every > started[0]) & (every <= finished)]
     if not len(edges) or len(edges) % 2:
         raise MeasureError(f"{len(edges)} clock edges from busy to done, not whole trials of two cycles")
     moves = crossings(time, decision, threshold)
-    moves = moves[(moves > started[0]) & (moves < finished[0])]
+    moves = moves[(moves > started[0]) & (moves < finished)]
     if not len(moves):
         raise MeasureError("cmp never moved during the search")
 
@@ -195,7 +192,7 @@ def whole(folder):
     latest = GAIN[0] - IF_SETTLING
     if not TRIMMED[1] - 1e-12 < levels["rf_delay"] < latest + 1e-12:
         raise MeasureError(f"the RF came on at {1e9 * levels['rf_delay']:g} ns, outside {1e9 * TRIMMED[1]:g} to {1e9 * latest:g} ns")
-    setup, delay = decision_timing(time, data["clock"], logic["busy"], logic["cmp"], data["done"], threshold)
+    setup, delay = decision_timing(time, data["clock"], logic["busy"], logic["cmp"], finished, threshold)
 
     leakage = measure.phasor(time, signal, IF_HZ, *TRIMMED)
     wanted = measure.phasor(time, signal, IF_HZ, *GAIN) - leakage
@@ -205,7 +202,7 @@ def whole(folder):
         "leakage_mv": 1e3 * abs(leakage),
         "gain_db": measure.db(abs(wanted) / levels["arf"]),
         "idd_ma": -1e3 * measure.mean(time, data["supply"], *GAIN),
-        "cal_cycles": cycles_to_done(time, data["clock"], data["done"], threshold, RELEASE),
+        "cal_cycles": cycles_to_done(time, data["clock"], finished, threshold, RELEASE),
         "cmp_setup_ns": 1e9 * setup,
         "cmp_delay_ns": 1e9 * delay,
     }

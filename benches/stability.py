@@ -7,6 +7,8 @@ from pathlib import Path
 
 import numpy as np
 
+import measure
+
 CELL = "bias"
 SWEEP = "ac dec 50 1k 100g"
 LEAST_TAIL_MA = 0.5
@@ -176,22 +178,6 @@ def phase_margin(frequency, gain, static_gain):
 
 # SIMULATION
 
-def read_complex(path, names):
-    """Complex columns of a wrdata file, as {name: array} with the frequency under 'frequency'."""
-    if not path.is_file():
-        raise StabilityError(f"{path} is missing")
-    try:
-        table = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise StabilityError(f"{path} can't be read: {error}") from None
-    if table.shape[1] != 3 * len(names) or table.shape[0] < 2:
-        raise StabilityError(f"{path} has {table.shape[1]} columns, expected {3 * len(names)}")
-    found = {"frequency": table[:, 0]}
-    for index, name in enumerate(names):
-        found[name] = table[:, 3 * index + 1] + 1j * table[:, 3 * index + 2]
-    return found
-
-
 STEP_VOLTS = 1e-3
 STEP_AMPS = 1e-6
 
@@ -257,7 +243,7 @@ def simulate(folder, deck_text):
         if marker in text:
             raise StabilityError(f"ngspice reported '{marker}' in {folder / 'run.log'}")
     names = ["drive", "sense", "probe"]
-    return read_complex(folder / "voltage.txt", names), read_complex(folder / "current.txt", names), text
+    return measure.read_complex(folder / "voltage.txt", names), measure.read_complex(folder / "current.txt", names), text
 
 
 def printed(text, name):
@@ -311,7 +297,7 @@ def main(arguments):
             print(f"{net}_static_gain_db = {20 * math.log10(static):.4g}")
             print(f"{net}_tail_ma = {tail_ma:.4g}")
             margins.append(margin)
-    except StabilityError as error:
+    except (StabilityError, measure.MeasureError) as error:
         sys.exit(f"stability.py: {error}")
     print(f"phase_margin_deg = {min(margins):.4g}")
 

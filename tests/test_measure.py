@@ -97,14 +97,36 @@ def test_columns_come_back_in_order(tmp_path):
     assert data["double"][-1] == pytest.approx(2e-9)
 
 
+
+def test_complex_columns_come_back_in_order(tmp_path):
+    path = tmp_path / "ac.txt"
+    path.write_text("1e3 1 2 1e3 3 4\n1e4 5 6 1e4 7 8\n")
+    data = measure.read_complex(path, ["drive", "sense"])
+    assert data["frequency"][-1] == pytest.approx(1e4)
+    assert data["sense"][0] == 3 + 4j
+    assert data["drive"][1] == 5 + 6j
+
+
+def test_complex_file_with_nan_fails(tmp_path):
+    path = tmp_path / "ac.txt"
+    path.write_text("1e3 1 2\n1e4 nan 6\n")
+    with pytest.raises(MeasureError, match="not finite"):
+        measure.read_complex(path, ["drive"])
+
+
 # CALIBRATION CYCLES
 
-def clock_and_done(done_time, stop=140e-9):
+def clock_and_done(done_at, stop=140e-9):
     time = np.arange(0, stop, 1e-12)
     phase = np.mod(time, 2e-9)
     clock = np.where(phase < 1e-9, 1.2, 0.0)
-    done = np.where(time > done_time, 1.2, 0.0)
+    done = np.where(time > done_at, 1.2, 0.0)
     return time, clock, done
+
+
+def cycles(done_at):
+    time, clock, done = clock_and_done(done_at)
+    return post.cycles_to_done(time, clock, post.done_time(time, done, 0.6, 103e-9), 0.6, 103e-9)
 
 
 def test_rising_edges_only():
@@ -115,22 +137,16 @@ def test_rising_edges_only():
 
 
 def test_cycles_count_the_edge_that_raised_done():
-    time, clock, done = clock_and_done(130.08e-9)
-    assert post.cycles_to_done(time, clock, done, 0.6, 103e-9) == 14
+    assert cycles(130.08e-9) == 14
 
 
 def test_cycles_grow_with_a_later_done():
-    time, clock, done = clock_and_done(108.08e-9)
-    early = post.cycles_to_done(time, clock, done, 0.6, 103e-9)
-    time, clock, done = clock_and_done(134.08e-9)
-    late = post.cycles_to_done(time, clock, done, 0.6, 103e-9)
-    assert (early, late) == (3, 16)
+    assert (cycles(108.08e-9), cycles(134.08e-9)) == (3, 16)
 
 
 def test_done_that_never_rises_fails():
-    time, clock, done = clock_and_done(200e-9)
     with pytest.raises(MeasureError, match="never rose"):
-        post.cycles_to_done(time, clock, done, 0.6, 103e-9)
+        cycles(200e-9)
 
 
 # DECISION TIMING
@@ -148,7 +164,7 @@ def busy_and_decision(time, moves, busy_at=104.1e-9):
 def decision_timing(moves, done_at=128.1e-9, busy_at=104.1e-9):
     time, clock, done = clock_and_done(done_at, 146e-9)
     busy, decision = busy_and_decision(time, moves, busy_at)
-    return post.decision_timing(time, clock, busy, decision, done, 0.6)
+    return post.decision_timing(time, clock, busy, decision, post.done_time(time, done, 0.6, 103e-9), 0.6)
 
 
 def test_setup_is_taken_to_the_second_edge_of_a_trial():
