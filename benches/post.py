@@ -97,7 +97,7 @@ def noise(folder):
 RELEASE = 103e-9                # reset released on a falling clock edge
 BEFORE = (102e-9, 103e-9)
 TRIMMED = (129.5e-9, 131.5e-9)  # offset after trim and clock leakage, RF off
-GAIN = (133.5e-9, 135.5e-9)
+GAIN = (133.5e-9, 137.5e-9)    # two IF periods
 DONE_LEAD = 1e-9
 IF_SETTLING = 2e-9
 

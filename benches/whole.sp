@@ -24,13 +24,24 @@ rrst rst_drive rst_n 50
 * needs about 40% fewer time points than gear at the same tolerance. At trtol 7 it reads the gain
 * 0.07 dB below its own value at trtol 1, with the same code and offsets within 0.04 mV. KLU stays
 * off, because with trap it stopped a mismatch draw at 36 ns with a time step too small on the LO.
+* The search runs at trtol 70, which takes a third of the time points. ngspice applies xtrtol
+* whenever the analysis starts or resumes, so the run stops at reset release and at 129 ns to
+* change it. The offset before trim and every window after done are read at trtol 7.
 .options method=trap
 
 .control
 set xtrtol=7
 save v(ifp) v(ifn) i(vcc) v(clk) v(done) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0) @q.xdut.xcore.xq11.qnpn13g2[ic] @q.xdut.xcore.xq12.qnpn13g2[ic]
 save v(busy) v(cmp)
-tran 20p 135.5n 0 20p
+stop when time > 103n
+tran 20p 137.5n 0 20p
+delete all
+set xtrtol=70
+stop when time > 129n
+resume
+delete all
+set xtrtol=7
+resume
 wrdata whole.txt v(ifp)-v(ifn) i(vcc) v(clk) v(done)
 wrdata decision.txt v(busy) v(cmp)
 echo "arf $&arf" > stimulus.txt
@@ -40,7 +51,7 @@ echo "rf_delay $&rf_delay" >> stimulus.txt
 
 let tail = @q.xdut.xcore.xq11.qnpn13g2[ic] + @q.xdut.xcore.xq12.qnpn13g2[ic]
 meas tran tail_release_a avg tail from=102n to=103n
-meas tran tail_end_a avg tail from=134.5n to=135.5n
+meas tran tail_end_a avg tail from=136.5n to=137.5n
 let tail_release_ma = 1e3*tail_release_a
 let tail_end_ma = 1e3*tail_end_a
 print tail_release_ma tail_end_ma

@@ -174,3 +174,31 @@ The change gives the core tails a PTAT current through rppd with an equal-densit
    * - The tail reference must keep a VCE near 0.65 V, so that its self-heating matches the tails.
      - minor
      - An npn cascode from bias_rf holds the reference collector at the tails' level, for 0.62 to 0.65 V. A second reading found no saturation of the cascode at either end of the supply and temperature ranges, and no coupling between the two loops that matters.
+
+Review of the row level change
+------------------------------
+
+The change pulls the I row down when hot by eight times the difference of a PTAT and a flat current, moves the Q row from 0.41 to 0.415 of the way up from the RF level, and raises bias_rf by about 15 mV through the replica resistor. It was read before simulation by a reviewer who had no part in it, who worked operating points of the bias, LO input, match and core at three corners and three temperatures and 60 MOS mismatch draws at -20 C, and ran no transient.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 45 10 45
+
+   * - Finding
+     - Severity
+     - Fix or reason for none
+   * - With a 4x sink the I quad at ff, 3.135 V and 85 C reaches only about 0.497 V, because the difference current is 20 uA rather than 25 uA when hot.
+     - serious
+     - The sink is eight times the difference. The headroom bench gives 0.508 V there (I quad), 0.517 V at typical and 0.547 V at slow.
+   * - The PTAT and flat currents cancel near -44 C rather than -20 C, so at -20 C the sink draws 15 uA and lowers the I row by 10 to 12 mV.
+     - moderate
+     - The flat share went from 5.6 to 5.9 um, which leaves 1 uA of difference at -20 C (operating point at typical, 3.135 V). The comments give the measured currents.
+   * - The sink copies the diode at 4.2 to 4.35 times rather than 4, because its drain sits near 2.9 V.
+     - minor
+     - The comments say so. The sizing was set from the headroom bench, not from the ratio.
+   * - Mismatch of the two subtracted currents spreads the sink current by about 20 % (3.1 to 3.3 uA sigma at -20 C), about 2.3 mV sigma on the I row.
+     - minor
+     - Accepted. The headroom rows have no mismatch samples, so the spread is not run on the bench.
+   * - If ptat_gate comes up before sink_gate, the sink could draw about 0.3 mA from bias_i for a moment during start-up. No hazard at DC was found, because the branch loads only the ptat_gate and sink_gate mirrors and draws nothing in the zero state.
+     - minor
+     - None. The startup bench reads the tail and DAC reference currents at three corners, not bias_i.

@@ -70,7 +70,7 @@ xr_replica_source vcc replica_source gnd rppd w=4u l=2.54u ; 0.15 V at 825 uA
 xm_replica replica_drive flat_gate replica_source vcc sg13_hv_pmos w=206u l=1u ng=9 as=42.57p ad=42.57p ps=232.6u pd=232.6u ; 825 uA, 0.55 of the density of the Nx=1 RF device at 1.5 mA
 xr_replica_shift replica_drive replica_collector gnd rppd w=1u l=2.56u ; 0.73 kohm, 0.6 V drop keeps the replica VCE near 1 V
 xq_replica replica_collector bias_rf replica_emitter gnd npn13G2 Nx=1 ; VBE replica of the RF pair
-xr_replica replica_emitter gnd gnd rppd w=2u l=6.29u ; 0.84 kohm, 0.7 V at 825 uA
+xr_replica replica_emitter gnd gnd rppd w=2u l=6.43u ; 0.86 kohm, 0.71 V at 825 uA gives the tails 0.5 V at 85 C
 xq_rf_follower follower_collector replica_drive bias_rf gnd npn13G2 Nx=1 ; drives bias_rf
 xr_rf_drop vcc follower_collector gnd rppd w=1u l=11.4u ; 3 kohm, 0.75 to 0.9 V keeps the follower VCE under 1.5 V
 xm_rf_sink bias_rf sink_gate gnd gnd sg13_hv_nmos w=40u l=2u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u ; 0.37 to 0.46 mA, 20 times the sink diode
@@ -81,9 +81,18 @@ xc_replica_drive replica_drive gnd cap_cmim w=31.6u l=31.6u ; 1.5 pF, dominant p
 xc_rf bias_rf gnd cap_cmim w=44.7u l=44.7u ; 3 pF against RF ripple
 
 * ROW LEVELS
-xr_top vcc bias_i gnd rppd w=4u l=12.3u ; 0.81 kohm, 0.15 V below vcc gives the I quad room for the LO ripple
-xr_iq bias_i bias_q gnd rppd w=1u l=22.62u ; 5.92 kohm, puts bias_q 0.41 of the way from bias_rf to bias_i
-xr_qrf bias_q bias_rf gnd rppd w=1u l=15.54u ; 4.08 kohm, 170 uA in the divider gives bias_q a 2.4 kohm source
+* When hot the I quad's emitters rise with the falling VBE and its collectors fall with the PTAT load
+* drop. A steep current, eight times the difference of a PTAT and a flat current that cancel near
+* -20 C, therefore pulls the I row down through xr_top. It adds about 8, 66 and 140 uA to the divider
+* current at -20, 27 and 85 C, so the I row sits 0.14, 0.19 and 0.25 V below vcc.
+xr_top vcc bias_i gnd rppd w=4u l=12.3u ; 0.81 kohm, gives the I quad room for the LO ripple
+xr_iq bias_i bias_q gnd rppd w=1u l=22.35u ; 5.85 kohm, puts bias_q 0.415 of the way from bias_rf to bias_i
+xr_qrf bias_q bias_rf gnd rppd w=1u l=15.81u ; 4.15 kohm, 170 uA in the divider gives bias_q a 2.4 kohm source
+xr_steep_source vcc steep_source gnd rppd w=1u l=8.32u ; 0.15 V at 68 uA
+xm_steep_source steep ptat_gate steep_source vcc sg13_hv_pmos w=17u l=1u ng=1 as=5.78p ad=5.78p ps=34.68u pd=34.68u ; 59 to 77 uA PTAT from -20 to 85 C
+xm_steep_flat steep sink_gate gnd gnd sg13_hv_nmos w=5.9u l=2u ng=1 as=2.006p ad=2.006p ps=12.48u pd=12.48u ; 58 to 60 uA flat
+xm_steep_diode steep steep gnd gnd sg13_hv_nmos w=2.5u l=2u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u ; the difference, 1 to 17 uA
+xm_steep_sink bias_i steep gnd gnd sg13_hv_nmos w=20u l=2u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u ; eight times the difference, and more at its higher drain level
 
 * REFERENCES
 xr_buf vcc buf_source gnd rppd w=1u l=5.57u ; 0.15 V at 100 uA

@@ -210,7 +210,7 @@ def test_a_search_that_never_ends_fails():
 # WHOLE BENCH FIGURES
 
 def whole_run(folder, leakage, signal, before, after, done_at=128.08e-9, rf_delay=131.5e-9):
-    time = uneven_time(0, 135.5e-9, 300000)
+    time = uneven_time(0, 137.5e-9, 300000)
     omega = 2 * math.pi * 0.5e9
     value = np.where(time < 115e-9, before, after) + np.where(time > 129e-9, leakage * np.cos(omega * time + 1.0), 0)
     value = value + np.where(time > 131.5e-9, signal * np.cos(omega * time - 0.3), 0)

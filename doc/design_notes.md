@@ -10,7 +10,7 @@ These notes keep what we learned while building Slarim on transistors: every des
 - **Input impedance probe.** The first AC probe of the RF base drove one side with the other floating and read -14 - j213 ohm, a negative real part from the capacitive emitter node. Driving both bases in antiphase gives the half-circuit value, 72 - j160 ohm, which sized the 200 pH series inductors.
 - **Headroom.** The I quad fell to 0.39 to 0.43 V collector-emitter at 3.135 V and -20 C (headroom bench, three process corners, schematic). The LO swing at the quad bases is 0.25 V a side rather than 0.2 V, and the buffer's level shift and the full DAC current put 0.2 V on the loads. The I row base moved to vcc - 0.15 V, the Q row base nearer the RF level, and the tail resistors from 66 to 35 ohm, which met the row at ss only. The PTAT tail (see the bias notes) then met it at every corner, 0.52 V or more. Both attempts are in the attempts folder.
 - **RF pair headroom.** Once the tail current fell when cold, the RF pair became the tightest device at ff on the peaks of the -22 dBm RF swing (0.48 V). The Q row moved from 0.38 to 0.41 of the way up from the RF level, which gives 0.52 V (headroom bench at 3.135 V and -20 C, fast, extracted core).
-- **Headroom when hot at low supply.** With PTAT tails the tightest case moved to 85 C. At 3.135 V and 85 C the I quad reaches 0.46 V at typical and 0.44 V at fast (headroom bench, trapezoidal steps, extracted core, one run each outside CI). The project's own vce_min_hot row holds the case, and it stands in the pending list.
+- **Headroom when hot at low supply.** With PTAT tails the tightest case moved to 85 C. At 3.135 V and 85 C the I quad reached 0.46 V at typical and 0.44 V at fast, because its emitters rise with the falling VBE while its collectors fall with the PTAT load drop. The I row is now pulled down through its top resistor by eight times the difference of a PTAT and a flat current, which cancel near -20 C, so it sits 0.14 V below vcc at -20 C and 0.25 V at 85 C. The Q row moved to 0.415 of the way up from the RF level and bias_rf rose by 15 mV for the tails. The least VCE at 3.135 V is 0.508 to 0.547 V at 85 C and 0.520 to 0.559 V at -20 C over the three corners (headroom bench, extracted core, runs outside CI). Both attempts of the hot row are in the attempts folder.
 
 ### Bias
 
@@ -48,7 +48,9 @@ These notes keep what we learned while building Slarim on transistors: every des
 - **Operating point.** The operating point of the whole analog top failed to converge in some runs (tt, 85 C, 3.465 V, and after small changes at 27 C), with NaN from the start. Every transient bench now powers up from 0 V through a 10 ns supply ramp and starts the LO and RF at 70 ns, like the whole bench.
 - **Event-driven instances halve the time step.** Any XSPICE bridge or d_cosim instance in a deck doubles the accepted time points of the analog solution (985 against 470 on a small RC deck with a 61 GHz source).
 - **Whole bench time steps.** With trtol cut to 1 by the XSPICE devices and gear at reltol 1e-4, the 61 GHz LO forced 0.12 ps steps, 366,000 time points and 1647 s at typical. We set xtrtol=7 and trapezoidal steps, which give 0.36 ps steps and 107,000 points. Trap needs about 40% fewer points than gear at the same tolerance, and its gain converges from below: 8.557 dB at trtol 7 and 8.626 dB at trtol 1, against 8.604 dB for gear at trtol 1 (whole bench at typical, extracted core, first-cut bias, scratch runs). So we stop at trtol 7.
-- **Whole bench windows.** The search always takes 13 cycles, so the windows follow done at 128.1 ns instead of the latest allowed done. The run stops at 135.5 ns with 35.5 ns of LO, and the post script fails the run when done rises later.
+- **Whole bench windows.** The search always takes 13 cycles, so the windows follow done at 128.1 ns instead of the latest allowed done, and the post script fails the run when done rises later. The gain is read over two IF periods from 133.5 ns, like the mixer bench, and the run stops at 137.5 ns with 37.5 ns of LO. The first version read the gain over one IF period.
+- **Search at a looser step control.** The search needs the offsets and the decisions, not the 122.5 GHz gain, so the whole bench runs it at trtol 70 and the rest at trtol 7. ngspice takes xtrtol whenever an analysis starts or resumes, so the deck stops at reset release and at 129 ns to change it. `option reltol` given between a stop and a resume did not change the time step, so the tolerance itself can't follow the phases. At typical the search then takes 950 time points a nanosecond against 3044, and the run 59,200 accepted points against 106,800 and 279 s against 463 s on the same loaded machine, with the same code (30), cycles (13) and gain (12.804 dB), the offset before trim unchanged and the offset after trim 0.02 mV higher (whole bench, the row levels before the change below, scratch runs). On two mismatch draws at typical the offsets before trim were the same, one draw ended on the same code (27, offset after trim 4.07 mV both ways) and the other one LSB away (6 against 5, offset after trim 0.40 against 3.75 mV), so a draw whose last trial sits near the comparator's threshold can end a code apart. At trtol 200 the nominal run's last decision flipped too (code 31), so we stay at 70. A looser reltol for the whole run costs the gain instead: reltol 1e-3 and 3e-4 read the mixer gain 0.51 and 0.13 dB low.
+- **LO start breakpoint.** A sine source sets no breakpoint where it starts, so the solver stepped across the LO start with a 20 ps step. With bias_rf 15 mV higher that stopped the headroom bench at slow, 3.135 V and 85 C with a NaN in the self-heating of the RF follower, and a smaller follower collector resistor did not help. Every deck with the LO now holds a source whose corner puts a breakpoint at the LO start and another at the RF start. With the earlier bias the mixer gain at typical is the same with and without it (12.4787 dB, scratch runs).
 - **KLU with trap.** With trapezoidal steps and KLU one mismatch draw stopped at 36 ns with a time step too small on the LO input. Without KLU it runs through, and KLU saved no measurable time, so it stays off.
 - **Looser Newton tolerance.** reltol 7e-4 with trtol 1 kept the same step control and cut the Newton iterations by only 7%, for 2% of the time. The cost is in the number of time points, not in convergence.
 - **Stability bench at two crossings.** The stability bench stops at fast_slow_passives and slow_hbt_hot_ss, where the operating point of one opened loop meets a singular matrix before gmin stepping converges, and the bench treats that as a failed run (make crossings). It runs at the three corners and the other six crossings, with 73.6 degrees or more.
