@@ -24,24 +24,14 @@ rrst rst_drive rst_n 50
 * needs about 40% fewer time points than gear at the same tolerance. At trtol 7 it reads the gain
 * 0.07 dB below its own value at trtol 1, with the same code and offsets within 0.04 mV. KLU stays
 * off, because with trap it stopped a mismatch draw at 36 ns with a time step too small on the LO.
-* The search runs at trtol 70, which takes a third of the time points. ngspice applies xtrtol
-* whenever the analysis starts or resumes, so the run stops at reset release and at 129 ns to
-* change it. The offset before trim and every window after done are read at trtol 7.
+* A search at trtol 70 read the offset of a mismatch draw 16 mV wrong, so the whole run stays at 7.
 .options method=trap
 
 .control
 set xtrtol=7
 save v(ifp) v(ifn) i(vcc) v(clk) v(done) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0) @q.xdut.xcore.xq11.qnpn13g2[ic] @q.xdut.xcore.xq12.qnpn13g2[ic]
 save v(busy) v(cmp)
-stop when time > 103n
 tran 20p 137.5n 0 20p
-delete all
-set xtrtol=70
-stop when time > 129n
-resume
-delete all
-set xtrtol=7
-resume
 wrdata whole.txt v(ifp)-v(ifn) i(vcc) v(clk) v(done)
 wrdata decision.txt v(busy) v(cmp)
 echo "arf $&arf" > stimulus.txt

@@ -49,7 +49,7 @@ These notes keep what we learned while building Slarim on transistors: every des
 - **Event-driven instances halve the time step.** Any XSPICE bridge or d_cosim instance in a deck doubles the accepted time points of the analog solution (985 against 470 on a small RC deck with a 61 GHz source).
 - **Whole bench time steps.** With trtol cut to 1 by the XSPICE devices and gear at reltol 1e-4, the 61 GHz LO forced 0.12 ps steps, 366,000 time points and 1647 s at typical. We set xtrtol=7 and trapezoidal steps, which give 0.36 ps steps and 107,000 points. Trap needs about 40% fewer points than gear at the same tolerance, and its gain converges from below: 8.557 dB at trtol 7 and 8.626 dB at trtol 1, against 8.604 dB for gear at trtol 1 (whole bench at typical, extracted core, first-cut bias, scratch runs). So we stop at trtol 7.
 - **Whole bench windows.** The search always takes 13 cycles, so the windows follow done at 128.1 ns instead of the latest allowed done, and the post script fails the run when done rises later. The gain is read over two IF periods from 133.5 ns, like the mixer bench, and the run stops at 137.5 ns with 37.5 ns of LO. The first version read the gain over one IF period.
-- **Search at a looser step control.** The search needs the offsets and the decisions, not the 122.5 GHz gain, so the whole bench runs it at trtol 70 and the rest at trtol 7. ngspice takes xtrtol whenever an analysis starts or resumes, so the deck stops at reset release and at 129 ns to change it. `option reltol` given between a stop and a resume did not change the time step, so the tolerance itself can't follow the phases. At typical the search then takes 950 time points a nanosecond against 3044, and the run 59,200 accepted points against 106,800 and 279 s against 463 s on the same loaded machine, with the same code (30), cycles (13) and gain (12.804 dB), the offset before trim unchanged and the offset after trim 0.02 mV higher (whole bench, the row levels before the change below, scratch runs). On two mismatch draws at typical the offsets before trim were the same, one draw ended on the same code (27, offset after trim 4.07 mV both ways) and the other one LSB away (6 against 5, offset after trim 0.40 against 3.75 mV), so a draw whose last trial sits near the comparator's threshold can end a code apart. At trtol 200 the nominal run's last decision flipped too (code 31), so we stay at 70. A looser reltol for the whole run costs the gain instead: reltol 1e-3 and 3e-4 read the mixer gain 0.51 and 0.13 dB low.
+- **Search at a looser step control.** The search needs the offsets and the decisions, not the 122.5 GHz gain, so we ran it at trtol 70 and the rest of the whole bench at trtol 7. ngspice takes xtrtol whenever an analysis starts or resumes, so the deck stopped at reset release and at 129 ns to change it (`option reltol` given between a stop and a resume did not change the time step). The search then took 950 time points a nanosecond against 3044, and the nominal run at typical kept its code (30), cycles, gain and offsets within 0.02 mV, for 279 against 463 CPU s. With mismatch it failed. The LO self-mixing part of the offset needs the fine steps: in the sign-off run of commit a94ec52 the fast corner's first draw read -122 mV at the reset code where trtol 7 reads -107 mV, ended on code 3 instead of 7, and left 17.8 mV after trim instead of 1.1 mV. Two draws at typical checked before that ended on the same code and one code apart. The search is back at trtol 7 for the whole run.
 - **LO start breakpoint.** A sine source sets no breakpoint where it starts, so the solver stepped across the LO start with a 20 ps step. With bias_rf 15 mV higher that stopped the headroom bench at slow, 3.135 V and 85 C with a NaN in the self-heating of the RF follower, and a smaller follower collector resistor did not help. Every deck with the LO now holds a source whose corner puts a breakpoint at the LO start and another at the RF start. With the earlier bias the mixer gain at typical is the same with and without it (12.4787 dB, scratch runs).
 - **KLU with trap.** With trapezoidal steps and KLU one mismatch draw stopped at 36 ns with a time step too small on the LO input. Without KLU it runs through, and KLU saved no measurable time, so it stays off.
 - **Looser Newton tolerance.** reltol 7e-4 with trtol 1 kept the same step control and cut the Newton iterations by only 7%, for 2% of the time. The cost is in the number of time points, not in convergence.
