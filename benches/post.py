@@ -137,8 +137,8 @@ def decision_timing(time, clock, busy, decision, finished, threshold):
     """Least setup of cmp to the edges that take it, and least delay from any clock edge to a move of cmp, in seconds.
 
     The logic spends two cycles on a trial and takes cmp on the second rising edge, counted from
-    the edge after busy rose, up to the edge that raised done at finished. A trial in which cmp holds its level
-    sets no setup time.
+    the edge after busy rose, up to the edge that raised done at finished. A trial in which cmp
+    holds its level sets no setup time.
     """
     started = rising_edges(time, busy, threshold)
     if not len(started):

@@ -91,32 +91,32 @@ The first cut was run outside the project at corners and crossings that the lock
      - The mixer gain fell to 1.9 dB at sf, 3.135 V, 85 C with res and hbt wcs, and to 2.0 dB at ss, 3.3 V, 85 C with hbt wcs, against 6 dB. The tail reference ran at 7.5 times lower density than the tails, so its delta-VBE cut the tail current by up to a quarter when hot.
      - serious
      - The tails copy a PTAT current through a reference at their own density, whose collector a cascode from bias_rf holds at the tails' level. The IF buffer has a PTAT tail and 44 ohm emitter resistors, for a gain near 4.
-     - mixer bench, the project's own gain_slow_hot row at slow and 85 C, in both configurations (6.74 dB on the extracted core in a run outside CI). The crossings are in the crossings record.
+     - mixer bench, the project's own gain_slow_hot row at slow and 85 C, in both configurations (6.55 dB on the extracted core in the CI run of commit 1ab7232, and 6.74 dB before the I row pull). The crossings are in the crossings record.
    * - C2
      - At tt, 3.135 V, 85 C with the wcs HBT the mixer bench stopped at 70 ns on the diode npn in the RF follower's collector, whose temperature limiting received NaN. The headroom bench stopped on the same device at 3.465 V and 85 C.
      - serious
-     - The diode npn is replaced by a 3 kohm collector resistor, and a flat 0.4 mA NMOS sink sets the follower's current. The bench still stopped on the step into the LO start with gear, on whichever npn was checked first, so the mixer and headroom decks use trapezoidal steps.
-     - mixer bench at fast and 3.135 V (the project's own gain_fast_low row, 13.47 dB in a run outside CI), headroom bench at 3.135 V and 85 C (vce_min_hot row) and at 3.465 V and 85 C (vce_max row). make crossings runs the tt case.
+     - The diode npn is replaced by a 3 kohm collector resistor, and a flat 0.4 mA NMOS sink sets the follower's current. The bench still stopped on the step into the LO start with gear, on whichever npn was checked first, so the mixer and headroom decks use trapezoidal steps. Every deck with the LO now also puts a breakpoint at the LO and RF starts, and with it every crossing runs through the LO start.
+     - mixer bench at fast and 3.135 V (the project's own gain_fast_low row, 13.24 dB in the CI run of commit 1ab7232), headroom bench at 3.135 V and 85 C (vce_min_hot row) and at 3.465 V and 85 C (vce_max row). make crossings runs the tt case.
    * - C3
      - The DAC LSB reached 4.03 mV at fs, 3.465 V, -20 C with bcs res and hbt, against at most 4.0, and 3.32 mV at sf hot, close to the 3.23 mV floor.
      - moderate
      - The DAC reference is two thirds flat and one third PTAT, and the unit is 4.9 uA, which puts the LSB at 3.61 mV at typical.
-     - dac bench at three corners (dac_lsb row) and at four crossings in make crossings, 3.34 to 3.88 mV in runs outside CI.
+     - dac bench at three corners (dac_lsb row, 3.32 to 3.84 mV in the CI run of commit 1ab7232) and at the crossings in make crossings (3.26 to 3.84 mV on commit 1b971ed).
    * - C4
      - vce_min was 0.476 V at tt and 0.457 V at ff against 0.5 V at 3.135 V and -20 C, with the tail current 13 to 29 % high when cold.
      - serious
      - The PTAT tail carries less current when cold, and the Q row moved from 0.38 to 0.41 of the way up from the RF level. The second attempt is recorded.
-     - headroom bench, vce_min row at 3.135 V and -20 C (0.52 V or more in runs outside CI). The hot case at 3.135 V and 85 C is the own vce_min_hot row, missed and pending.
+     - headroom bench, vce_min row at 3.135 V and -20 C (0.520 V or more) and the project's own vce_min_hot row at 3.135 V and 85 C (0.508 V or more), at three corners in the CI run of commit 1ab7232. The hot row needed a second attempt, an I row pulled down by a steep current when hot (reviewed below). Both attempts of each row are recorded.
    * - C5
      - The whole bench cost 1420 to 1650 CPU seconds a run and CI took 83 to 93 minutes on 8 cores. The 61 GHz LO sets the step, and the XSPICE devices cut trtol from 7 to 1 for the whole circuit.
      - serious
-     - The whole bench uses trapezoidal steps with xtrtol 7, ends 7.5 ns earlier with windows that follow done, and each DAC bit is one multi-finger device.
-     - the CPU time table of the design notes. 412 s at typical against 1647 s, with the same code and cycle count, offsets within 0.03 mV and the gain 0.05 dB lower, in runs outside CI with other runs sharing the machine. In CI, with 8 runs side by side, a run takes 466 to 596 s, over the 6 minute aim, and .ci/run takes about 35 minutes.
+     - The whole bench uses trapezoidal steps with xtrtol 7, ends 5.5 ns earlier with windows that follow done and the gain read over two IF periods, and each DAC bit is one multi-finger device.
+     - the CPU time table of the design notes. The whole bench takes 516 to 530 s at typical in CI with 8 runs side by side, over the 6 minute aim, and .ci/run takes 38 minutes. A search at trtol 70 met the aim but read the offset of a mismatch draw 16 mV wrong, so it was taken back.
    * - C6
      - At slow the comparator decision reached the logic about 0.1 ns before its sampling edge, under the 0.18 to 0.19 ns setup of the kit's reset flip-flop before any clock tree.
      - serious
      - The comparator clock is NOT (clk AND busy), formed in the shifter's input devices, so the deciding evaluation starts on the rising edge a cycle after the code moves. The preamplifier loads went from 7.5 to 3 kohm so that it settles within that cycle.
-     - whole bench prints cmp_setup_ns, 1.19 ns at slow and 1.37 ns at typical (nominal runs, extracted core), and the project's own cmp_setup row holds it at 0.4 ns or more at three corners. The earliest move of cmp after an edge is 0.56 ns at fast (comparator deck copy, nominal).
+     - whole bench prints cmp_setup_ns, 1.18 ns at slow and 1.25 ns at typical (nominal runs, extracted core, CI run of commit 1ab7232), and the project's own cmp_setup row holds it at 0.4 ns or more at three corners. The earliest move of cmp after an edge is 0.56 ns at fast (comparator deck copy, nominal).
    * - C7
      - The two bias loops (tail reference and RF replica) had no stability bench.
      - moderate

@@ -25,33 +25,33 @@ Slarim is a 122 GHz subharmonic down-conversion mixer IP for a single-chip radar
 
 ## Results
 
-The core is drawn (`layout/core.py`, below) and every figure of this table comes from its extracted netlist, with every other block on the schematic. The figures were read from the sign-off run that `.ci/run` made on a clean clone of commit 4671119, at the three corners of the locked limits (typical: tt, 3.3 V, 27 C; slow: ss, 3.135 V, -20 C, wcs passives and HBT; fast: ff, 3.465 V, 85 C, bcs), except the start-up row, which that run did not measure (see below). Mismatch rows use 5 fixed seeds a corner, the comparator 15.
+The core is drawn (`layout/core.py`, below) and every figure of this table comes from its extracted netlist, with every other block on the schematic. The figures were read from the sign-off run that `.ci/run` made on a clean clone of commit 1ab7232, at the three corners of the locked limits (typical: tt, 3.3 V, 27 C; slow: ss, 3.135 V, -20 C, wcs passives and HBT; fast: ff, 3.465 V, 85 C, bcs). Mismatch rows use 5 fixed seeds a corner, the comparator 15.
 
 | Row | Limit | Typical | Slow | Fast | Bench | Status |
 |---|---|---|---|---|---|---|
-| Gain after self-calibration | 6 dB or more | 12.80 dB | 10.61 dB | 14.23 dB | whole | met |
-| Gain at the reset code | 6 dB or more (stretch 12) | 12.48 dB | 9.49 dB | 14.05 dB | mixer | met, stretch met |
-| Gain at the reset code, slow at 85 C | 6 dB or more | | 6.89 dB | | mixer | met |
-| Gain at the reset code, fast at 3.135 V | 6 dB or more | | | 13.47 dB | mixer | met |
-| Gain at -34 minus gain at -22 dBm | within 1 dB | 0.15 dB | | | compression | met |
-| Gain drop with the LO halved | 3 dB or less | 2.50 dB | | | lo_drive | met |
-| Supply current | 20 mA or less | 12.1 mA | | | whole | met |
-| IF offset after trim, worst of 5 samples | 20 mV or less | 4.1 mV | 4.7 mV | 5.9 mV | whole | met |
-| IF offset before trim, worst of 5 samples | printed | 106 mV | 89 mV | 103 mV | whole | printed |
+| Gain after self-calibration | 6 dB or more | 12.76 dB | 10.59 dB | 14.06 dB | whole | met |
+| Gain at the reset code | 6 dB or more (stretch 12) | 12.35 dB | 9.06 dB | 13.87 dB | mixer | met, stretch met |
+| Gain at the reset code, slow at 85 C | 6 dB or more | | 6.55 dB | | mixer | met |
+| Gain at the reset code, fast at 3.135 V | 6 dB or more | | | 13.24 dB | mixer | met |
+| Gain at -34 minus gain at -22 dBm | within 1 dB | 0.16 dB | | | compression | met |
+| Gain drop with the LO halved | 3 dB or less | 2.43 dB | | | lo_drive | met |
+| Supply current | 20 mA or less | 12.3 mA | | | whole | met |
+| IF offset after trim, worst of 5 samples | 20 mV or less | 4.5 mV | 3.6 mV | 5.3 mV | whole | met |
+| IF offset before trim, worst of 5 samples | printed | 106 mV | 89 mV | 106 mV | whole | printed |
 | Calibration cycles | 16 or fewer | 13 | 13 | 13 | whole | met |
 | Decision settled before its sampling edge | 0.4 ns or more | 1.25 ns | 1.18 ns | 1.30 ns | whole | met |
-| 500 MHz clock leakage at the IF | 1 mV or less | 0.004 mV | 0.006 mV | 0.003 mV | whole | met |
-| DAC reach below / above code 32 | 100 mV or more | 115 / 113 mV | 107 / 107 mV | 124 / 121 mV | dac | met |
-| DAC LSB | 4 mV or less | 3.61 mV | 3.40 mV | 3.88 mV | dac | met |
-| Comparator offset, sigma of 15 samples | 4 mV or less | 1.89 mV | 2.10 mV | 2.34 mV | comparator | met |
-| Least HBT VCE at 3.135 V, -20 C | 0.5 V or more | 0.542 V | 0.557 V | 0.520 V | headroom | met |
-| Least HBT VCE at 3.135 V, 85 C | 0.5 V or more | 0.461 V | 0.516 V | 0.436 V | headroom | missed, pending |
-| Greatest HBT VCE at 3.465 V, -20 and 85 C | 1.5 V or less | 1.38 V | 1.35 V | 1.39 V | headroom | met |
-| Least phase margin of the two bias loops | 45 degrees or more | 76.7 deg | 80.6 deg | 73.6 deg | stability | met |
-| Bias settled after a 1 us ramp | 100 ns or less | 0 ns | 0.02 ns | 0 ns | startup | met (see below) |
-| DSB noise figure, estimate | 15 dB or less (stretch) | 20.4 dB | 22.9 dB | 19.3 dB | noise | missed |
+| 500 MHz clock leakage at the IF | 1 mV or less | 0.004 mV | 0.007 mV | 0.003 mV | whole | met |
+| DAC reach below / above code 32 | 100 mV or more | 113 / 111 mV | 105 / 104 mV | 122 / 120 mV | dac | met |
+| DAC LSB | 4 mV or less | 3.56 mV | 3.32 mV | 3.84 mV | dac | met |
+| Comparator offset, sigma of 15 samples | 4 mV or less | 1.81 mV | 1.91 mV | 1.69 mV | comparator | met |
+| Least HBT VCE at 3.135 V, -20 C | 0.5 V or more | 0.527 V | 0.559 V | 0.520 V | headroom | met |
+| Least HBT VCE at 3.135 V, 85 C | 0.5 V or more | 0.517 V | 0.547 V | 0.508 V | headroom | met |
+| Greatest HBT VCE at 3.465 V, -20 and 85 C | 1.5 V or less | 1.33 V | 1.29 V | 1.33 V | headroom | met |
+| Least phase margin of the two bias loops | 45 degrees or more | 77.3 deg | 81.5 deg | 74.5 deg | stability | met |
+| Bias settled after a 1 us ramp | 100 ns or less | 0 ns | 0.5 ns | 0 ns | startup | met |
+| DSB noise figure, estimate | 15 dB or less (stretch) | 20.5 dB | 23.3 dB | 19.5 dB | noise | missed |
 
-In that run the startup bench stopped at fast with a time step too small at 0.5 us, on the self-heating of the PTAT unit device. The bench now limits its step to 0.2 ns, and the start-up figures above come from `signoff sim signoff/slarim.toml startup` at the three corners on the commit that made that change. The drawn core passes DRC and LVS, and `signoff run signoff/core.toml` gave SIGNOFF PASS in the same CI run. The crossings that the locked corners do not pair are recorded in `doc/crossings.md`. The plots show the whole bench at typical, without and with mismatch, and are made by `tools/plot_whole.py` from that run's waveforms.
+The drawn core passes DRC and LVS, and `signoff run signoff/core.toml` gave SIGNOFF PASS in the same CI run. The crossings that the locked corners do not pair are recorded in `doc/crossings.md`. The plots show the whole bench at typical, without and with mismatch, and are made by `tools/plot_whole.py` from that run's waveforms.
 
 ![core layout](doc/core_layout.png)
 
@@ -69,7 +69,7 @@ make sim              # installs the Python packages, builds the SAR library, ru
 make test             # the tests
 ```
 
-`make sim CORNER=slow` (or `fast`) runs the whole mixer at another corner and prints the gain, the gain at -22 dBm, the IF offset after trim and the supply current. `make cal SEED=7` powers up one mismatch draw, calibrates it and prints the code and the offset before and after trim. `make sim` and `make cal` simulate the core's schematic, while sign-off judges the extracted core. A whole-mixer run takes about 7 CPU minutes. `make signoff` runs the project's sign-off, `make layout` draws the core into `build/gds/core.gds`, and `make crossings` runs each block's shortest bench at the corners that the locked ones never pair (see `doc/crossings.md`, about 30 minutes on 8 cores).
+`make sim CORNER=slow` (or `fast`) runs the whole mixer at another corner and prints the gain, the gain at -22 dBm, the IF offset after trim and the supply current. `make cal SEED=7` powers up one mismatch draw, calibrates it and prints the code and the offset before and after trim. `make sim` and `make cal` simulate the core's schematic, while sign-off judges the extracted core. A whole-mixer run takes about 9 CPU minutes. `make signoff` runs the project's sign-off, `make layout` draws the core into `build/gds/core.gds`, and `make crossings` runs each block's shortest bench at the corners that the locked ones never pair (see `doc/crossings.md`, about 18 minutes on 8 cores).
 
 ## Sign-off
 

@@ -67,30 +67,30 @@ These notes keep what we learned while building Slarim on transistors: every des
 
 ## CPU time
 
-One ngspice thread a run, extracted core and every other block on the schematic. Analysis time comes from ngspice's own count in each log of the sign-off run that `.ci/run` made on a clean clone of commit 4671119, with 8 runs sharing 8 cores.
+One ngspice thread a run, extracted core and every other block on the schematic. Analysis time comes from ngspice's own count in each log of the sign-off run that `.ci/run` made on a clean clone of commit 1ab7232, with 8 runs sharing 8 cores.
 
 | Bench | Simulated | CPU a run | Accepted time points | Runs in CI |
 |---|---|---|---|---|
-| whole | 135.5 ns, LO on for the last 35.5 ns | 466 to 596 s | 106,700 to 114,300 | 3 nominal and 15 mismatch |
-| mixer | 77 ns, trapezoidal steps | 90 to 109 s | about 24,000 | 5, and 4 in the core configuration |
-| compression | two runs of 77 ns | 143 s for the second run, 285 s in all | 35,600 | 1 |
-| lo_drive | two runs of 77 ns | 128 s for the second run, 272 s in all | 31,600 | 1 |
-| headroom | 77 ns, trapezoidal steps | 95 to 122 s | about 24,700 | 12 |
-| dac | 79 ns | 159 to 168 s | about 40,000 | 3 |
-| comparator | 60 ns | 20 to 25 s | | 45 |
-| noise | 77 ns and four .noise points | 138 to 147 s in all | | 3 |
+| whole | 137.5 ns, LO on for the last 37.5 ns | 516 to 530 s at typical, 646 to 735 s at slow, 507 to 597 s at fast | 112,200 to 120,400 | 3 nominal and 15 mismatch |
+| mixer | 77 ns, trapezoidal steps | 84 to 112 s | 23,400 to 24,300 | 5, and 4 in the core configuration |
+| compression | two runs of 77 ns | 147 s in all | 35,600 | 1 |
+| lo_drive | two runs of 77 ns | 128 s in all | 31,600 | 1 |
+| headroom | 77 ns, trapezoidal steps | 92 to 117 s | 24,200 to 25,100 | 12 |
+| dac | 79 ns | 172 to 181 s | 39,500 to 40,700 | 3 |
+| comparator | 60 ns | 20 to 26 s | | 45 |
+| noise | 77 ns and four .noise points | 135 to 139 s wall a run (its log counts only the .noise part, under 1 s) | | 3 |
 | startup | 2.3 us | under 1 s | | 3 |
-| stability | .ac and two operating points a loop | under 1 s a loop | | 3 |
+| stability | .ac and two operating points a loop | under 1.1 s a loop | | 3 |
 
-The whole bench took 412 s at typical on its own with two or three other runs on the machine (first-cut bias, scratch run), against 1647 s before its steps and windows changed. In CI, with 8 runs side by side, it takes 466 to 596 s, so it misses the 6 CPU minute aim by 30 to 65 %. What is left is a 1 ns tighter schedule, about 3 %, and raising xtrtol above 7 would take the gain out of its convergence tolerance.
+The whole bench misses the 6 CPU minute aim at typical by about 45 %. Before the gain window grew from one to two IF periods it took 466 to 596 s in CI (commit 4671119). Its cost is the number of time points while the LO runs, about 3000 a nanosecond at trtol 7 and reltol 1e-4, and the 26 ns search needs the LO. The looser step control for the search met the aim (274 to 327 s at typical in the CI run of commit a94ec52) but read the offset of mismatch draws wrong (see the benches above). What is left is about 1 ns of schedule, some 3 %.
 
 | CI phase | Wall time |
 |---|---|
-| Set-up, the SAR library, the layout and the probes | 15 s |
-| Sign-off runs of the models configuration | 1743 s |
-| Its planted fault | 95 s |
-| The core configuration, DRC, LVS, extraction, runs and fault | 120 s |
-| The tests | 98 s |
-| All of `.ci/run` | 34.6 min |
+| Set-up, the SAR library, the layout and the probes | 13 s |
+| Sign-off runs of the models configuration | 1912 s |
+| Its planted fault | 174 s |
+| The core configuration, DRC, LVS, extraction, runs and fault | 112 s |
+| The tests | 77 s |
+| All of `.ci/run` | 38.1 min |
 
-The set-up time is that of a machine whose packages were already installed. The planted fault of that run was the Q phase slip. It is now the DAC reference slip. In the next `.ci/run`, on a clean clone of commit 8d79351, the runs of the models configuration took 1914 s, its planted fault 224 s, and the whole of `.ci/run` 39.7 minutes, with exit 0.
+The set-up time is that of a machine whose packages were already installed. The run before it, on commit a94ec52 with the search at trtol 70, took 30.1 minutes, with the models configuration's runs at 1424 s.
