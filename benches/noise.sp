@@ -27,10 +27,7 @@ vlip lo_emfip 0 sin(0 {alo*(1-hold)} 61g {lo_delay} 0 0)
 vlin lo_emfin 0 sin(0 {alo*(1-hold)} 61g {lo_delay} 0 180)
 vlqp lo_emfqp 0 sin(0 {alo*(1-hold)} 61g {lo_delay} 0 90)
 vlqn lo_emfqn 0 sin(0 {alo*(1-hold)} 61g {lo_delay} 0 270)
-vlo_start lo_start 0 pwl(0 0 {lo_delay} 0 {lo_delay+1p} 1)
-rlo_start lo_start 0 1k
-vrf_start rf_start 0 pwl(0 0 {rf_delay} 0 {rf_delay+1p} 1)
-rrf_start rf_start 0 1k
+.include $ROOT/benches/source_starts.inc
 rlip lo_emfip lo_ip 50
 rlin lo_emfin lo_in 50
 rlqp lo_emfqp lo_qp 50
