@@ -91,13 +91,14 @@ def noise(folder):
 
 
 # WHOLE BENCH
-# The windows follow a search that raises done on its 13th rising clock edge, at about 128.1 ns.
-# A later done fails the run instead of moving the windows.
+# The windows count from the LO start, which the deck writes to its stimulus file. Reset is released
+# 3 ns after it on a falling clock edge, and the search raises done on its 13th rising clock edge,
+# about 25.1 ns later. A later done fails the run instead of moving the windows.
 
-RELEASE = 103e-9                # reset released on a falling clock edge
-BEFORE = (102e-9, 103e-9)
-TRIMMED = (129.5e-9, 131.5e-9)  # offset after trim and clock leakage, RF off
-GAIN = (133.5e-9, 137.5e-9)    # two IF periods
+RELEASE = 3e-9                  # reset released on a falling clock edge
+BEFORE = (2e-9, 3e-9)
+TRIMMED = (29.5e-9, 31.5e-9)    # offset after trim and clock leakage, RF off
+GAIN = (33.5e-9, 37.5e-9)       # two IF periods
 DONE_LEAD = 1e-9
 IF_SETTLING = 2e-9
 
@@ -183,26 +184,31 @@ def whole(folder):
     if len(logic["time"]) != len(time) or np.any(logic["time"] != time):
         raise MeasureError("decision.txt and whole.txt hold different time points")
 
-    finished = done_time(time, data["done"], threshold, RELEASE)
-    if finished > TRIMMED[0] - DONE_LEAD:
+    for name, what in (("lo_delay", "LO"), ("rf_delay", "RF")):
+        if name not in levels:
+            raise MeasureError(f"the stimulus file gives no {what} start time")
+    start = levels["lo_delay"]
+    release = start + RELEASE
+    before, trimmed, gain = ((start + a, start + b) for a, b in (BEFORE, TRIMMED, GAIN))
+
+    finished = done_time(time, data["done"], threshold, release)
+    if finished > trimmed[0] - DONE_LEAD:
         raise MeasureError(f"done rose at {1e9 * finished:.3f} ns, less than {1e9 * DONE_LEAD:g} ns before "
-                           f"the trimmed offset window at {1e9 * TRIMMED[0]:g} ns")
-    if "rf_delay" not in levels:
-        raise MeasureError("the stimulus file gives no RF start time")
-    latest = GAIN[0] - IF_SETTLING
-    if not TRIMMED[1] - 1e-12 < levels["rf_delay"] < latest + 1e-12:
-        raise MeasureError(f"the RF came on at {1e9 * levels['rf_delay']:g} ns, outside {1e9 * TRIMMED[1]:g} to {1e9 * latest:g} ns")
+                           f"the trimmed offset window at {1e9 * trimmed[0]:g} ns")
+    latest = gain[0] - IF_SETTLING
+    if not trimmed[1] - 1e-12 < levels["rf_delay"] < latest + 1e-12:
+        raise MeasureError(f"the RF came on at {1e9 * levels['rf_delay']:g} ns, outside {1e9 * trimmed[1]:g} to {1e9 * latest:g} ns")
     setup, delay = decision_timing(time, data["clock"], logic["busy"], logic["cmp"], finished, threshold)
 
-    leakage = measure.phasor(time, signal, IF_HZ, *TRIMMED)
-    wanted = measure.phasor(time, signal, IF_HZ, *GAIN) - leakage
+    leakage = measure.phasor(time, signal, IF_HZ, *trimmed)
+    wanted = measure.phasor(time, signal, IF_HZ, *gain) - leakage
     return {
-        "offset_before_mv": 1e3 * abs(measure.mean(time, signal, *BEFORE)),
-        "offset_after_mv": 1e3 * abs(measure.mean(time, signal, *TRIMMED)),
+        "offset_before_mv": 1e3 * abs(measure.mean(time, signal, *before)),
+        "offset_after_mv": 1e3 * abs(measure.mean(time, signal, *trimmed)),
         "leakage_mv": 1e3 * abs(leakage),
         "gain_db": measure.db(abs(wanted) / levels["arf"]),
-        "idd_ma": -1e3 * measure.mean(time, data["supply"], *GAIN),
-        "cal_cycles": cycles_to_done(time, data["clock"], finished, threshold, RELEASE),
+        "idd_ma": -1e3 * measure.mean(time, data["supply"], *gain),
+        "cal_cycles": cycles_to_done(time, data["clock"], finished, threshold, release),
         "cmp_setup_ns": 1e9 * setup,
         "cmp_delay_ns": 1e9 * delay,
     }

@@ -45,8 +45,8 @@ The plan was reviewed before design by reviewers who had no part in it and got o
    * - R7
      - A 35 ns whole bench cannot hold power-up, calibration and both windows, and a bias still moving during the search would go unseen.
      - moderate
-     - Power-up runs 100 ns with LO and RF off, the LO starts 3 ns before reset release, and the windows sit after the latest allowed done.
-     - whole bench prints the tail current at release and at the end; startup row.
+     - Power-up runs 100 ns with LO and RF off, the LO starts 3 ns before reset release, and the windows sit after the latest allowed done. The printed tail currents were judged by nothing, and at slow they differed by 1.1 to 1.4 % (CI run of commit 06cb419), so power-up now runs 120 ns and the windows follow done.
+     - whole bench prints tail_drift_pct, and the project's own tail_settled row holds it at 1 % or less at three corners with five draws (0.18 % at typical and 0.35 % at slow, nominal scratch runs, extracted core); startup row.
    * - R8
      - The gain table booked the match and the core wrongly, so every swing at -22 dBm was a third of the real one.
      - moderate
@@ -65,7 +65,7 @@ The plan was reviewed before design by reviewers who had no part in it and got o
    * - S2
      - The comparator clock kept running at the IF frequency after calibration on the supply of the core loads, and its leakage would count as gain.
      - serious
-     - The clock shifter rests high while busy is low, so nothing toggles after calibration. The whole bench reads the 500 MHz phasor over 129.5 to 131.5 ns, after done, with RF off and subtracts it from the gain reading.
+     - The clock shifter rests high while busy is low, so nothing toggles after calibration. The whole bench reads the 500 MHz phasor over the 2 ns from 1.4 ns after done, with RF off, and subtracts it from the gain reading.
      - whole bench prints leakage_mv beside gain_db, and the project's own clock_leakage row holds it under 1 mV at three corners.
    * - S3
      - The start-up row passed a bias that settles at a third of its current, because it compared the currents only with themselves at 2 us.

@@ -209,18 +209,19 @@ def test_a_search_that_never_ends_fails():
 
 # WHOLE BENCH FIGURES
 
-def whole_run(folder, leakage, signal, before, after, done_at=128.08e-9, rf_delay=131.5e-9):
-    time = uneven_time(0, 137.5e-9, 300000)
+def whole_run(folder, leakage, signal, before, after, done_at=128.08e-9, rf_delay=131.5e-9, lo_delay=100e-9):
+    stop = lo_delay + 37.5e-9
+    time = uneven_time(0, stop, 300000)
     omega = 2 * math.pi * 0.5e9
     value = np.where(time < 115e-9, before, after) + np.where(time > 129e-9, leakage * np.cos(omega * time + 1.0), 0)
-    value = value + np.where(time > 131.5e-9, signal * np.cos(omega * time - 0.3), 0)
-    supply = np.where(time > 131e-9, -9.5e-3, -6e-3)
-    _, clock, done = clock_and_done(done_at, 138e-9)
-    grid = np.arange(0, 138e-9, 1e-12)
+    value = value + np.where(time > rf_delay, signal * np.cos(omega * time - 0.3), 0)
+    supply = np.where(time > rf_delay - 0.5e-9, -9.5e-3, -6e-3)
+    _, clock, done = clock_and_done(done_at, stop + 0.5e-9)
+    grid = np.arange(0, stop + 0.5e-9, 1e-12)
     write_wrdata(folder / "whole.txt", time, value, supply, np.interp(time, grid, clock), np.interp(time, grid, done))
     busy, decision = busy_and_decision(grid, [108.9e-9, 111.3e-9])
     write_wrdata(folder / "decision.txt", time, np.interp(time, grid, busy), np.interp(time, grid, decision))
-    (folder / "stimulus.txt").write_text(f"arf 0.00892308\nvdd_logic 1.2\nrf_delay {rf_delay}\n")
+    (folder / "stimulus.txt").write_text(f"arf 0.00892308\nvdd_logic 1.2\nlo_delay {lo_delay}\nrf_delay {rf_delay}\n")
     return post.whole(folder)
 
 
@@ -286,9 +287,26 @@ def test_whole_bench_fails_when_the_run_stops_before_the_gain_window(tmp_path):
 
 def test_whole_bench_needs_the_rf_start_time(tmp_path):
     whole_run(tmp_path, 0.0, 0.0178, 0.0, 0.0)
-    (tmp_path / "stimulus.txt").write_text("arf 0.00892308\nvdd_logic 1.2\n")
+    (tmp_path / "stimulus.txt").write_text("arf 0.00892308\nvdd_logic 1.2\nlo_delay 1e-07\n")
     with pytest.raises(MeasureError, match="RF start"):
         post.whole(tmp_path)
+
+
+def test_whole_bench_needs_the_lo_start_time(tmp_path):
+    whole_run(tmp_path, 0.0, 0.0178, 0.0, 0.0)
+    (tmp_path / "stimulus.txt").write_text("arf 0.00892308\nvdd_logic 1.2\nrf_delay 1.315e-07\n")
+    with pytest.raises(MeasureError, match="LO start"):
+        post.whole(tmp_path)
+
+
+def test_whole_bench_windows_follow_the_lo_start(tmp_path):
+    late = whole_run(tmp_path, 0.0, 0.0178, -0.041, 0.007, rf_delay=133.5e-9, lo_delay=102e-9)
+    assert late["cal_cycles"] == 12
+    assert late["offset_before_mv"] == pytest.approx(41, abs=0.05)
+    assert late["offset_after_mv"] == pytest.approx(7, abs=0.05)
+    assert late["gain_db"] == pytest.approx(20 * math.log10(0.0178 / 0.00892308), abs=0.02)
+    with pytest.raises(MeasureError, match="done rose"):
+        whole_run(tmp_path, 0.0, 0.0178, -0.041, 0.007, lo_delay=98e-9)
 
 
 def test_stimulus_file_must_be_readable(tmp_path):

@@ -48,7 +48,8 @@ These notes keep what we learned while building Slarim on transistors: every des
 - **Operating point.** The operating point of the whole analog top failed to converge in some runs (tt, 85 C, 3.465 V, and after small changes at 27 C), with NaN from the start. Every transient bench now powers up from 0 V through a 10 ns supply ramp and starts the LO and RF at 70 ns, like the whole bench.
 - **Event-driven instances halve the time step.** Any XSPICE bridge or d_cosim instance in a deck doubles the accepted time points of the analog solution (985 against 470 on a small RC deck with a 61 GHz source).
 - **Whole bench time steps.** With trtol cut to 1 by the XSPICE devices and gear at reltol 1e-4, the 61 GHz LO forced 0.12 ps steps, 366,000 time points and 1647 s at typical. We set xtrtol=7 and trapezoidal steps, which give 0.36 ps steps and 107,000 points. Trap needs about 40% fewer points than gear at the same tolerance, and its gain converges from below: 8.557 dB at trtol 7 and 8.626 dB at trtol 1, against 8.604 dB for gear at trtol 1 (whole bench at typical, extracted core, first-cut bias, scratch runs). So we stop at trtol 7.
-- **Whole bench windows.** The search always takes 13 cycles, so the windows follow done at 128.1 ns instead of the latest allowed done, and the post script fails the run when done rises later. The gain is read over two IF periods from 133.5 ns, like the mixer bench, and the run stops at 137.5 ns with 37.5 ns of LO. The first version read the gain over one IF period.
+- **Whole bench windows.** The search always takes 13 cycles, so the windows follow done, 25.1 ns after reset release, instead of the latest allowed done, and the post script fails the run when done rises later. The gain is read over two IF periods from 33.5 ns after the LO start, like the mixer bench, and the run stops 37.5 ns after the LO start. The first version read the gain over one IF period. The post script counts every window from the LO start that the deck writes to its stimulus file.
+- **Bias settling before the LO.** With the LO at 100 ns, the core tail current at slow was 1.1 to 1.4 % lower at reset release than at the end of the run (the tail current that the whole bench printed in the CI run of commit 06cb419, nominal and five draws), against the 1 % that the architecture's bench definition asks. Nothing judged the printed currents. A scratch copy of the slow run with the LO off showed the tail still rising with a time constant of about 14 ns at 100 ns, so the trim was taken before the bias had settled. The LO now starts at 120 ns, the bench prints tail_drift_pct, and the project's own tail_settled row holds it at 1 % or less at three corners with five draws. The extra 20 ns without LO cost about 1 % of the run's time points. At typical the drift fell from 0.70 to 0.18 %, and the figures stayed within the checks for a bench change: gain 12.7625 against 12.7593 dB, code 30, offsets 4.727 and 2.867 mV against 4.683 and 2.868 mV (signoff sim at typical, extracted core).
 - **Search at a looser step control.** The search needs the offsets and the decisions, not the 122.5 GHz gain, so we ran it at trtol 70 and the rest of the whole bench at trtol 7. ngspice takes xtrtol whenever an analysis starts or resumes, so the deck stopped at reset release and at 129 ns to change it (`option reltol` given between a stop and a resume did not change the time step). The search then took 950 time points a nanosecond against 3044, and the nominal run at typical kept its code (30), cycles, gain and offsets within 0.02 mV, for 279 against 463 CPU s. With mismatch it failed. The LO self-mixing part of the offset needs the fine steps: in the sign-off run of commit a94ec52 the fast corner's first draw read -122 mV at the reset code where trtol 7 reads -107 mV, ended on code 3 instead of 7, and left 17.8 mV after trim instead of 1.1 mV. Two draws at typical checked before that ended on the same code and one code apart. The search is back at trtol 7 for the whole run.
 - **LO start breakpoint.** A sine source sets no breakpoint where it starts, so the solver stepped across the LO start with a 20 ps step. With bias_rf 15 mV higher that stopped the headroom bench at slow, 3.135 V and 85 C with a NaN in the self-heating of the RF follower, and a smaller follower collector resistor did not help. Every deck with the LO now holds a source whose corner puts a breakpoint at the LO start and another at the RF start. With the earlier bias the mixer gain at typical is the same with and without it (12.4787 dB, scratch runs).
 - **KLU with trap.** With trapezoidal steps and KLU one mismatch draw stopped at 36 ns with a time step too small on the LO input. Without KLU it runs through, and KLU saved no measurable time, so it stays off.
@@ -83,6 +84,25 @@ One ngspice thread a run, extracted core and every other block on the schematic.
 | stability | .ac and two operating points a loop | under 1.1 s a loop | | 3 |
 
 The whole bench misses the 6 CPU minute aim at typical by about 45 %. Before the gain window grew from one to two IF periods it took 466 to 596 s in CI (commit 4671119). Its cost is the number of time points while the LO runs, about 3000 a nanosecond at trtol 7 and reltol 1e-4, and the 26 ns search needs the LO. The looser step control for the search met the aim (274 to 327 s at typical in the CI run of commit a94ec52) but read the offset of mismatch draws wrong (see the benches above). What is left is about 1 ns of schedule, some 3 %.
+
+### Where the whole bench's time goes
+
+Scratch copies of the typical run of the CI run of commit 06cb419 (extracted core, LO at 100 ns), stopped at 106 ns, with one ngspice thread each, unless a full run is named.
+
+- **Each Newton iteration.** A perf profile gives 43 % of the samples to the PSP model's evaluation and 19 % to libm, whose pow, log and exp calls come mostly from that evaluation. With the 81 MOS instances of level_up and the DAC taken out of a copy, the time per iteration fell by 36 %, so the 141 MOS instances take about 63 % of each iteration, some 0.45 % of the run each. Factor and solve take 16 %, and KLU saved about 4 % of the run.
+- **Each time point.** A point takes 3.5 iterations, and 28 % of the points tried are rejected by the truncation error check. itl4 = 20, vntol = 1e-5 and xmu = 0.45 changed neither; abstol = 1e-9 cut the iterations by 5.5 % with the same points.
+- **The step.** The run accepts about 2,800 points a nanosecond while the LO runs alone, 3,000 with the RF too and 64 before the LO. The step is set by the truncation error of charges and fluxes under chgtol (1e-14 C), whose floor at the header's reltol of 1e-4 is 1e-18 C. Accepted points of the short copy against chgtol: 23,108 at 1e-14, 22,135 at 2e-14, 20,775 at 3e-14, 19,093 at 5e-14, 17,261 at 1e-13, 13,745 at 3e-13 and 11,237 at 1e-12. With the match's 200 pH series inductors shorted the copy took 17,947 points, and with its 1 nH bias chokes shorted 20,912. 2 pF on the core loads or 1 pF on the IF outputs changed nothing, and taking out level_up and the DAC changed the points by 4 %. The LO leaking into the RF match and the core's own charges set the step, and they are what carries the gain and the LO self-mixing offset.
+- **A looser charge tolerance, full runs.** Against the sign-off setting and a tighter step control (trtol 3):
+
+| Full run | chgtol 1e-14, trtol 7 (sign-off) | trtol 3 | chgtol 3e-14 | chgtol 5e-14 | chgtol 1e-13 |
+|---|---|---|---|---|---|
+| typical, nominal: gain, code, offsets before and after | 12.759 dB, 30, 4.68 and 2.87 mV | | | | 12.751 dB, 30, 4.62 and 2.93 mV |
+| typical, first draw: gain, code, offsets | 12.794 dB, 5, 105.72 and 2.82 mV | 12.840 dB, 5, 105.69 and 2.85 mV | | | 12.789 dB, 5, 105.52 and 3.04 mV |
+| slow, nominal: gain | 10.595 dB | 10.654 dB | 10.573 dB | 10.525 dB | 10.424 dB |
+| fast, first draw: code, offsets | 7, 106.26 and 1.12 mV | 7, 104.79 and 2.67 mV | 7, 107.35 and 0.01 mV | 6, 108.29 and 3.53 mV | 6, 109.59 and 2.20 mV |
+| fast, first draw: accepted points | 120,324 | 167,430 | 106,151 | 97,598 | 85,553 |
+
+chgtol = 1e-13 brings the nominal run at typical to 341 s (six runs side by side) and passes the check for a change that saves time (gain 0.008 dB lower, the same code, offsets within 0.06 mV), but the draws at typical still take 371 s, the slow gain reads 0.17 dB lower (0.23 dB under trtol 3), and the fast corner's first draw ends one code away. The sign-off setting itself is 0.06 dB and 1.5 mV from trtol 3, and no charge tolerance within that spread saves more than about 15 % of the points. At trtol 3 the slow corner's first draw stopped at 29 ns with a time step too small on the tail cascode npn, so the tighter setting is no safer. The schedule has about 1 ns left, and the bias settling now costs 1 %. The 6 minute aim would need about a third fewer MOS instances, a shorter search, or a looser accuracy than the sign-off's own. The whole bench stays at chgtol 1e-14 and trtol 7.
 
 | CI phase | Wall time |
 |---|---|
