@@ -46,7 +46,7 @@ The plan was reviewed before design by reviewers who had no part in it and got o
      - A 35 ns whole bench cannot hold power-up, calibration and both windows, and a bias still moving during the search would go unseen.
      - moderate
      - Power-up runs 100 ns with LO and RF off, the LO starts 3 ns before reset release, and the windows sit after the latest allowed done. The printed tail currents were judged by nothing, and at slow they differed by 1.1 to 1.4 % (CI run of commit 06cb419), so power-up now runs 120 ns and the windows follow done.
-     - whole bench prints tail_drift_pct, and the project's own tail_settled row holds it at 1 % or less at three corners with five draws (0.18 % at typical and 0.35 % at slow, nominal scratch runs, extracted core); startup row.
+     - whole bench prints tail_drift_pct, and the project's own tail_settled row holds it at 1 % or less at three corners with five draws (0.16 to 0.22 % at typical, 0.29 to 0.35 % at slow and 0.11 to 0.14 % at fast, printed in the CI run of commit 13c1b07, extracted core); startup row.
    * - R8
      - The gain table booked the match and the core wrongly, so every swing at -22 dBm was a third of the real one.
      - moderate
@@ -111,7 +111,7 @@ The first cut was run outside the project at corners and crossings that the lock
      - The whole bench cost 1420 to 1650 CPU seconds a run and CI took 83 to 93 minutes on 8 cores. The 61 GHz LO sets the step, and the XSPICE devices cut trtol from 7 to 1 for the whole circuit.
      - serious
      - The whole bench uses trapezoidal steps with xtrtol 7, ends 5.5 ns earlier with windows that follow done and the gain read over two IF periods, and each DAC bit is one multi-finger device.
-     - the CPU time table of the design notes. The whole bench takes 516 to 530 s at typical in CI with 8 runs side by side, over the 6 minute aim, and .ci/run takes 38 minutes. A search at trtol 70 met the aim but read the offset of a mismatch draw 16 mV wrong, so it was taken back.
+     - the CPU time table of the design notes. The whole bench takes 564 to 636 s at typical in the CI run of commit 13c1b07 with 8 runs side by side (516 to 530 s on the faster machine of commit 1ab7232), over the 6 minute aim, and .ci/run takes 40.5 minutes. A search at trtol 70 met the aim but read the offset of a mismatch draw 16 mV wrong, so it was taken back. The design notes record what sets the cost (the MOS instances take about 63 % of each iteration, and the charges of the match and core under chgtol set the step) and what a looser charge tolerance costs in accuracy. The aim is not met.
    * - C6
      - At slow the comparator decision reached the logic about 0.1 ns before its sampling edge, under the 0.18 to 0.19 ns setup of the kit's reset flip-flop before any clock tree.
      - serious

@@ -25,22 +25,23 @@ Slarim is a 122 GHz subharmonic down-conversion mixer IP for a single-chip radar
 
 ## Results
 
-The core is drawn (`layout/core.py`, below) and every figure of this table comes from its extracted netlist, with every other block on the schematic. The figures were read from the sign-off run that `.ci/run` made on a clean clone of commit 1ab7232, at the three corners of the locked limits (typical: tt, 3.3 V, 27 C; slow: ss, 3.135 V, -20 C, wcs passives and HBT; fast: ff, 3.465 V, 85 C, bcs). Mismatch rows use 5 fixed seeds a corner, the comparator 15.
+The core is drawn (`layout/core.py`, below) and every figure of this table comes from its extracted netlist, with every other block on the schematic. The figures were read from the sign-off run that `.ci/run` made on a clean clone of commit 13c1b07, at the three corners of the locked limits (typical: tt, 3.3 V, 27 C; slow: ss, 3.135 V, -20 C, wcs passives and HBT; fast: ff, 3.465 V, 85 C, bcs). Mismatch rows use 5 fixed seeds a corner, the comparator 15.
 
 | Row | Limit | Typical | Slow | Fast | Bench | Status |
 |---|---|---|---|---|---|---|
-| Gain after self-calibration | 6 dB or more | 12.76 dB | 10.59 dB | 14.06 dB | whole | met |
+| Gain after self-calibration | 6 dB or more | 12.76 dB | 10.60 dB | 14.06 dB | whole | met |
 | Gain at the reset code | 6 dB or more (stretch 12) | 12.35 dB | 9.06 dB | 13.87 dB | mixer | met, stretch met |
 | Gain at the reset code, slow at 85 C | 6 dB or more | | 6.55 dB | | mixer | met |
 | Gain at the reset code, fast at 3.135 V | 6 dB or more | | | 13.24 dB | mixer | met |
 | Gain at -34 minus gain at -22 dBm | within 1 dB | 0.16 dB | | | compression | met |
 | Gain drop with the LO halved | 3 dB or less | 2.43 dB | | | lo_drive | met |
 | Supply current | 20 mA or less | 12.3 mA | | | whole | met |
-| IF offset after trim, worst of 5 samples | 20 mV or less | 4.5 mV | 3.6 mV | 5.3 mV | whole | met |
-| IF offset before trim, worst of 5 samples | printed | 106 mV | 89 mV | 106 mV | whole | printed |
+| IF offset after trim, worst of 5 samples | 20 mV or less | 4.5 mV | 3.5 mV | 5.3 mV | whole | met |
+| IF offset before trim, worst of 5 samples | printed | 106 mV | 90 mV | 107 mV | whole | printed |
 | Calibration cycles | 16 or fewer | 13 | 13 | 13 | whole | met |
 | Decision settled before its sampling edge | 0.4 ns or more | 1.25 ns | 1.18 ns | 1.30 ns | whole | met |
-| 500 MHz clock leakage at the IF | 1 mV or less | 0.004 mV | 0.007 mV | 0.003 mV | whole | met |
+| 500 MHz clock leakage at the IF | 1 mV or less | 0.004 mV | 0.006 mV | 0.002 mV | whole | met |
+| Tail current drift from reset release to the end of the run, worst of the nominal run and 5 samples | 1 % or less | 0.22 % | 0.35 % | 0.14 % | whole | met |
 | DAC reach below / above code 32 | 100 mV or more | 113 / 111 mV | 105 / 104 mV | 122 / 120 mV | dac | met |
 | DAC LSB | 4 mV or less | 3.56 mV | 3.32 mV | 3.84 mV | dac | met |
 | Comparator offset, sigma of 15 samples | 4 mV or less | 1.81 mV | 1.91 mV | 1.69 mV | comparator | met |
@@ -51,7 +52,7 @@ The core is drawn (`layout/core.py`, below) and every figure of this table comes
 | Bias settled after a 1 us ramp | 100 ns or less | 0 ns | 0.5 ns | 0 ns | startup | met |
 | DSB noise figure, estimate | 15 dB or less (stretch) | 20.5 dB | 23.3 dB | 19.5 dB | noise | missed |
 
-The drawn core passes DRC and LVS, and `signoff run signoff/core.toml` gave SIGNOFF PASS in the same CI run. The crossings that the locked corners do not pair are recorded in `doc/crossings.md`. The plots show the whole bench at typical, without and with mismatch, and are made by `tools/plot_whole.py` from that run's waveforms.
+In that run the tail drift row judged typical alone, because it named no corners; its slow and fast figures are the values that the same run's whole bench printed, and the row names all three corners since. The drawn core passes DRC and LVS, and `signoff run signoff/core.toml` gave SIGNOFF PASS in the same CI run. The crossings that the locked corners do not pair are recorded in `doc/crossings.md`. The plots show the whole bench at typical, without and with mismatch, and are made by `tools/plot_whole.py` from that run's waveforms.
 
 ![core layout](doc/core_layout.png)
 
@@ -69,7 +70,7 @@ make sim              # installs the Python packages, builds the SAR library, ru
 make test             # the tests
 ```
 
-`make sim CORNER=slow` (or `fast`) runs the whole mixer at another corner and prints the gain, the gain at -22 dBm, the IF offset after trim and the supply current. `make cal SEED=7` powers up one mismatch draw, calibrates it and prints the code and the offset before and after trim. `make sim` and `make cal` simulate the core's schematic, while sign-off judges the extracted core. A whole-mixer run takes about 9 CPU minutes. `make signoff` runs the project's sign-off, `make layout` draws the core into `build/gds/core.gds`, and `make crossings` runs each block's shortest bench at the corners that the locked ones never pair (see `doc/crossings.md`, about 18 minutes on 8 cores).
+`make sim CORNER=slow` (or `fast`) runs the whole mixer at another corner and prints the gain, the gain at -22 dBm, the IF offset after trim and the supply current. `make cal SEED=7` powers up one mismatch draw, calibrates it and prints the code and the offset before and after trim. `make sim` and `make cal` simulate the core's schematic, while sign-off judges the extracted core. A whole-mixer run takes about 10 CPU minutes. `make signoff` runs the project's sign-off, `make layout` draws the core into `build/gds/core.gds`, and `make crossings` runs each block's shortest bench at the corners that the locked ones never pair (see `doc/crossings.md`, about 18 minutes on 8 cores).
 
 ## Sign-off
 

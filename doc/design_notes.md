@@ -49,7 +49,7 @@ These notes keep what we learned while building Slarim on transistors: every des
 - **Event-driven instances halve the time step.** Any XSPICE bridge or d_cosim instance in a deck doubles the accepted time points of the analog solution (985 against 470 on a small RC deck with a 61 GHz source).
 - **Whole bench time steps.** With trtol cut to 1 by the XSPICE devices and gear at reltol 1e-4, the 61 GHz LO forced 0.12 ps steps, 366,000 time points and 1647 s at typical. We set xtrtol=7 and trapezoidal steps, which give 0.36 ps steps and 107,000 points. Trap needs about 40% fewer points than gear at the same tolerance, and its gain converges from below: 8.557 dB at trtol 7 and 8.626 dB at trtol 1, against 8.604 dB for gear at trtol 1 (whole bench at typical, extracted core, first-cut bias, scratch runs). So we stop at trtol 7.
 - **Whole bench windows.** The search always takes 13 cycles, so the windows follow done, 25.1 ns after reset release, instead of the latest allowed done, and the post script fails the run when done rises later. The gain is read over two IF periods from 33.5 ns after the LO start, like the mixer bench, and the run stops 37.5 ns after the LO start. The first version read the gain over one IF period. The post script counts every window from the LO start that the deck writes to its stimulus file.
-- **Bias settling before the LO.** With the LO at 100 ns, the core tail current at slow was 1.1 to 1.4 % lower at reset release than at the end of the run (the tail current that the whole bench printed in the CI run of commit 06cb419, nominal and five draws), against the 1 % that the architecture's bench definition asks. Nothing judged the printed currents. A scratch copy of the slow run with the LO off showed the tail still rising with a time constant of about 14 ns at 100 ns, so the trim was taken before the bias had settled. The LO now starts at 120 ns, the bench prints tail_drift_pct, and the project's own tail_settled row holds it at 1 % or less at three corners with five draws. The extra 20 ns without LO cost about 1 % of the run's time points. At typical the drift fell from 0.70 to 0.18 %, and the figures stayed within the checks for a bench change: gain 12.7625 against 12.7593 dB, code 30, offsets 4.727 and 2.867 mV against 4.683 and 2.868 mV (signoff sim at typical, extracted core).
+- **Bias settling before the LO.** With the LO at 100 ns, the core tail current at slow was 1.1 to 1.4 % lower at reset release than at the end of the run (the tail current that the whole bench printed in the CI run of commit 06cb419, nominal and five draws), against the 1 % that the architecture's bench definition asks. Nothing judged the printed currents. A scratch copy of the slow run with the LO off showed the tail still rising with a time constant of about 14 ns at 100 ns, so the trim was taken before the bias had settled. The LO now starts at 120 ns, the bench prints tail_drift_pct, and the project's own tail_settled row holds it at 1 % or less at three corners with five draws. The extra 20 ns without LO cost about 1 % of the run's time points. At typical the drift fell from 0.70 to 0.18 %, and the figures stayed within the checks for a bench change: gain 12.7625 against 12.7593 dB, code 30, offsets 4.727 and 2.867 mV against 4.683 and 2.868 mV (signoff sim at typical, extracted core). In the CI run of commit 13c1b07 the whole bench printed 0.16 to 0.22 % at typical, 0.29 to 0.35 % at slow and 0.11 to 0.14 % at fast over the nominal runs and five draws, and the six runs whose codes were compared with the CI run of commit 06cb419 (typical, slow and their first draws, the fast first draw and the slow third draw) ended on the same codes. The row judged only typical in that run, because it named no corners; it names all three since.
 - **Search at a looser step control.** The search needs the offsets and the decisions, not the 122.5 GHz gain, so we ran it at trtol 70 and the rest of the whole bench at trtol 7. ngspice takes xtrtol whenever an analysis starts or resumes, so the deck stopped at reset release and at 129 ns to change it (`option reltol` given between a stop and a resume did not change the time step). The search then took 950 time points a nanosecond against 3044, and the nominal run at typical kept its code (30), cycles, gain and offsets within 0.02 mV, for 279 against 463 CPU s. With mismatch it failed. The LO self-mixing part of the offset needs the fine steps: in the sign-off run of commit a94ec52 the fast corner's first draw read -122 mV at the reset code where trtol 7 reads -107 mV, ended on code 3 instead of 7, and left 17.8 mV after trim instead of 1.1 mV. Two draws at typical checked before that ended on the same code and one code apart. The search is back at trtol 7 for the whole run.
 - **LO start breakpoint.** A sine source sets no breakpoint where it starts, so the solver stepped across the LO start with a 20 ps step. With bias_rf 15 mV higher that stopped the headroom bench at slow, 3.135 V and 85 C with a NaN in the self-heating of the RF follower, and a smaller follower collector resistor did not help. Every deck with the LO now holds a source whose corner puts a breakpoint at the LO start and another at the RF start. With the earlier bias the mixer gain at typical is the same with and without it (12.4787 dB, scratch runs).
 - **KLU with trap.** With trapezoidal steps and KLU one mismatch draw stopped at 36 ns with a time step too small on the LO input. Without KLU it runs through, and KLU saved no measurable time, so it stays off.
@@ -68,22 +68,33 @@ These notes keep what we learned while building Slarim on transistors: every des
 
 ## CPU time
 
-One ngspice thread a run, extracted core and every other block on the schematic. Analysis time comes from ngspice's own count in each log of the sign-off run that `.ci/run` made on a clean clone of commit 1ab7232, with 8 runs sharing 8 cores.
+One ngspice thread a run, extracted core and every other block on the schematic. Analysis time comes from ngspice's own count in each log of the sign-off run that `.ci/run` made on a clean clone of commit 13c1b07, with 8 runs sharing 8 cores. The benches took up to 28 % more CPU than in the run of commit 1ab7232 with the same time points (the DAC bench 1 % more, headroom 5 %, compression 22 %, and the mixer bench the same 23,369 to 24,265 points in 97 to 143 s against 84 to 112 s), so the machine ran slower that day.
 
 | Bench | Simulated | CPU a run | Accepted time points | Runs in CI |
 |---|---|---|---|---|
-| whole | 137.5 ns, LO on for the last 37.5 ns | 516 to 530 s at typical, 646 to 735 s at slow, 507 to 597 s at fast | 112,200 to 120,400 | 3 nominal and 15 mismatch |
-| mixer | 77 ns, trapezoidal steps | 84 to 112 s | 23,400 to 24,300 | 5, and 4 in the core configuration |
-| compression | two runs of 77 ns | 147 s in all | 35,600 | 1 |
-| lo_drive | two runs of 77 ns | 128 s in all | 31,600 | 1 |
-| headroom | 77 ns, trapezoidal steps | 92 to 117 s | 24,200 to 25,100 | 12 |
-| dac | 79 ns | 172 to 181 s | 39,500 to 40,700 | 3 |
-| comparator | 60 ns | 20 to 26 s | | 45 |
-| noise | 77 ns and four .noise points | 135 to 139 s wall a run (its log counts only the .noise part, under 1 s) | | 3 |
-| startup | 2.3 us | under 1 s | | 3 |
+| whole | 157.5 ns, LO on for the last 37.5 ns | 564 to 636 s at typical, 640 to 764 s at slow, 521 to 606 s at fast | 113,500 to 121,700 | 3 nominal and 15 mismatch |
+| mixer | 77 ns, trapezoidal steps | 97 to 143 s, and 89 to 99 s in the core configuration | 23,400 to 24,300 | 5, and 4 in the core configuration |
+| compression | two runs of 77 ns | 180 s in all | 35,600 | 1 |
+| lo_drive | two runs of 77 ns | 142 s in all | 31,600 | 1 |
+| headroom | 77 ns, trapezoidal steps | 97 to 123 s | 24,200 to 25,100 | 12 |
+| dac | 79 ns | 173 to 182 s | 39,500 to 40,700 | 3 |
+| comparator | 60 ns | 21 to 27 s | | 45 |
+| noise | 77 ns and four .noise points | 143 to 150 s wall a run, from its run folder's file times (its log counts only the .noise part, under 1 s) | | 3 |
+| startup | 2.3 us | 5 to 7 s wall a run, from its run folder's file times | | 3 |
 | stability | .ac and two operating points a loop | under 1.1 s a loop | | 3 |
 
-The whole bench misses the 6 CPU minute aim at typical by about 45 %. Before the gain window grew from one to two IF periods it took 466 to 596 s in CI (commit 4671119). Its cost is the number of time points while the LO runs, about 3000 a nanosecond at trtol 7 and reltol 1e-4, and the 26 ns search needs the LO. The looser step control for the search met the aim (274 to 327 s at typical in the CI run of commit a94ec52) but read the offset of mismatch draws wrong (see the benches above). What is left is about 1 ns of schedule, some 3 %.
+The whole bench misses the 6 CPU minute aim at typical by 57 to 77 % on that machine, and by about 45 % in the run of commit 1ab7232. The 20 ns of bias settling before the LO added about 1 % of time points. Before the gain window grew from one to two IF periods it took 466 to 596 s in CI (commit 4671119). The looser step control for the search met the aim (274 to 327 s at typical in the CI run of commit a94ec52) but read the offset of mismatch draws wrong (see the benches above).
+
+| CI phase | Wall time |
+|---|---|
+| Set-up, the SAR library, the layout and the probes | 19 s |
+| Sign-off runs of the models configuration | 2037 s |
+| Its planted fault | 188 s |
+| The core configuration, DRC, LVS, extraction, runs and fault | 102 s |
+| The tests | 84 s |
+| All of `.ci/run` | 40.5 min |
+
+The phases come from a time stamp on each line of the run's output. The set-up time is that of a machine whose packages were already installed. The run on commit a94ec52, with the search at trtol 70, took 30.1 minutes, with the models configuration's runs at 1424 s, and the run on commit 1ab7232 took 38.1 minutes.
 
 ### Where the whole bench's time goes
 
@@ -102,15 +113,4 @@ Scratch copies of the typical run of the CI run of commit 06cb419 (extracted cor
 | fast, first draw: code, offsets | 7, 106.26 and 1.12 mV | 7, 104.79 and 2.67 mV | 7, 107.35 and 0.01 mV | 6, 108.29 and 3.53 mV | 6, 109.59 and 2.20 mV |
 | fast, first draw: accepted points | 120,324 | 167,430 | 106,151 | 97,598 | 85,553 |
 
-chgtol = 1e-13 brings the nominal run at typical to 341 s (six runs side by side) and passes the check for a change that saves time (gain 0.008 dB lower, the same code, offsets within 0.06 mV), but the draws at typical still take 371 s, the slow gain reads 0.17 dB lower (0.23 dB under trtol 3), and the fast corner's first draw ends one code away. The sign-off setting itself is 0.06 dB and 1.5 mV from trtol 3, and no charge tolerance within that spread saves more than about 15 % of the points. At trtol 3 the slow corner's first draw stopped at 29 ns with a time step too small on the tail cascode npn, so the tighter setting is no safer. The schedule has about 1 ns left, and the bias settling now costs 1 %. The 6 minute aim would need about a third fewer MOS instances, a shorter search, or a looser accuracy than the sign-off's own. The whole bench stays at chgtol 1e-14 and trtol 7.
-
-| CI phase | Wall time |
-|---|---|
-| Set-up, the SAR library, the layout and the probes | 13 s |
-| Sign-off runs of the models configuration | 1912 s |
-| Its planted fault | 174 s |
-| The core configuration, DRC, LVS, extraction, runs and fault | 112 s |
-| The tests | 77 s |
-| All of `.ci/run` | 38.1 min |
-
-The set-up time is that of a machine whose packages were already installed. The run before it, on commit a94ec52 with the search at trtol 70, took 30.1 minutes, with the models configuration's runs at 1424 s.
+chgtol = 1e-13 cuts the points by 30 %, brings the nominal run at typical to 341 s with six runs side by side, and passes the check for a change that saves time (gain 0.008 dB lower, the same code, offsets within 0.06 mV), but the draws at typical still take 371 s, the slow gain reads 0.17 dB lower (0.23 dB under trtol 3), and the fast corner's first draw ends one code away. The sign-off setting itself is 0.06 dB and 1.5 mV from trtol 3, and no charge tolerance within that spread saves more than about 15 % of the points. At trtol 3 the slow corner's first draw stopped at 29 ns with a time step too small on the tail cascode npn, so the tighter setting is no safer. The schedule has about 1 ns left, and the bias settling now costs 1 %. On the slower machine of the CI run of commit 13c1b07 the same 30 % would leave the typical runs at 395 to 445 s. The 6 minute aim would need about a third fewer MOS instances, a shorter search, or a looser accuracy than the sign-off's own. The whole bench stays at chgtol 1e-14 and trtol 7.
