@@ -103,6 +103,11 @@ DONE_LEAD = 1e-9
 IF_SETTLING = 2e-9
 
 
+def whole_windows(start):
+    """Reset release and the before, trimmed and gain windows, in seconds, for the LO start given."""
+    return (start + RELEASE, *((start + first, start + last) for first, last in (BEFORE, TRIMMED, GAIN)))
+
+
 def rising_edges(time, value, threshold):
     """Times where value crosses threshold upwards, interpolated."""
     above = value > threshold
@@ -187,9 +192,7 @@ def whole(folder):
     for name, what in (("lo_delay", "LO"), ("rf_delay", "RF")):
         if name not in levels:
             raise MeasureError(f"the stimulus file gives no {what} start time")
-    start = levels["lo_delay"]
-    release = start + RELEASE
-    before, trimmed, gain = ((start + a, start + b) for a, b in (BEFORE, TRIMMED, GAIN))
+    release, before, trimmed, gain = whole_windows(levels["lo_delay"])
 
     finished = done_time(time, data["done"], threshold, release)
     if finished > trimmed[0] - DONE_LEAD:

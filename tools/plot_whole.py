@@ -29,13 +29,13 @@ def main():
     upper.set_title(title, fontsize=9)
     upper.grid(alpha=0.3)
     low, high = upper.get_ylim()
-    start = levels["lo_delay"]
-    marks = ((start, "LO on", 0.92), (start + post.RELEASE, "reset released", 0.8), (levels["rf_delay"], "RF on", 0.92))
+    release, *windows = post.whole_windows(levels["lo_delay"])
+    marks = ((levels["lo_delay"], "LO on", 0.92), (release, "reset released", 0.8), (levels["rf_delay"], "RF on", 0.92))
     for at, label, height in marks:
         upper.axvline(1e9 * at, color="grey", linewidth=0.6, linestyle="--")
         upper.text(1e9 * at + 0.3, low + (high - low) * height, label, fontsize=7)
-    for first, last in (post.BEFORE, post.TRIMMED, post.GAIN):
-        upper.axvspan(1e9 * (start + first), 1e9 * (start + last), color="grey", alpha=0.12, linewidth=0)
+    for first, last in windows:
+        upper.axvspan(1e9 * first, 1e9 * last, color="grey", alpha=0.12, linewidth=0)
     lower.plot(time[shown], data["done"][shown], linewidth=0.8)
     lower.set_ylabel("done (V)")
     lower.set_xlabel("time (ns)")
