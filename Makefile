@@ -2,7 +2,7 @@ CORNER ?= typical
 SEED ?= 7
 PYTHON ?= python3
 
-.PHONY: all sim cal test deps signoff layout crossings model datasheet clean
+.PHONY: all sim cal test deps signoff layout crossings record-offset model datasheet clean
 
 all: sim
 
@@ -42,6 +42,15 @@ crossings: deps cosim layout
 		--samples 0 -j $(JOBS) --out build/crossings/corners 2>&1 | tee build/crossings/corners.log
 	-signoff sim crossings/crossings.toml headroom --corner typical,slow,fast --at vdd=3.135 --at temp=85 \
 		--samples 0 -j $(JOBS) --out build/crossings/hot_low 2>&1 | tee build/crossings/hot_low.log
+
+# RECORDS
+# The dac bench over 50 mismatch draws a corner, about an hour on 8 cores. Failed draws are listed
+# in the record with their reason.
+record-offset: deps cosim layout
+	mkdir -p build
+	-signoff sim records/offset.toml dac --corner typical,slow,fast --samples 50 -j $(JOBS) \
+		--out build/record-offset 2>&1 | tee build/record-offset.log
+	$(PYTHON) tools/offset_record.py build/record-offset doc/offset_record.md --command "make record-offset"
 
 model datasheet:
 	@echo "make $@: the $@ is not built yet" >&2; exit 1
