@@ -199,14 +199,23 @@ for side, head in ((-1, left), (1, right)):
 for x in COLUMNS:
     transistor(x, Y_Q)
     transistor(x, Y_I)
-Y_QP, Y_QN = channel(Y_RF, 0), channel(Y_RF, 2)
-for side in (-1, 1):
-    base(side * OUTER, Y_Q, Y_QP)
-    via(side * OUTER, Y_QP, 1, 3)
-    base(side * INNER, Y_Q, Y_QN)
-    via(side * INNER, Y_QN, 1, 2)
-horizontal(3, Y_QP, -OUTER, OUTER)
-horizontal(2, Y_QN, -INNER, INNER)
+
+
+def lo_pair(y_row, y_outer, y_inner):
+    """Both phases of an LO pair on Metal3 across the whole quad, so that they load alike.
+
+    The inner phase runs on past its bases to the outer columns, to match the outer one's length
+    and its crossings over the stacked nodes.
+    """
+    for x, y in ((OUTER, y_outer), (INNER, y_inner)):
+        for side in (-1, 1):
+            base(side * x, y_row, y)
+            via(side * x, y, 1, 3)
+        horizontal(3, y, -OUTER, OUTER)
+
+
+Y_QP, Y_QN = channel(Y_RF, 0.5), channel(Y_RF, 2)  # levels from the extracted core's balance
+lo_pair(Y_Q, Y_QP, Y_QN)
 
 
 def crossed_pair(y_row, y_low, y_high, left_end, right_end):
@@ -229,14 +238,10 @@ for side in (-1, 1):
     horizontal(2, Y_I, side * INNER, side * OUTER)
 
 # I QUAD BASES: ip outer, in inner
-Y_IP, Y_IN = channel(Y_Q, 2), channel(Y_Q, 3)
-for side in (-1, 1):
-    base(side * OUTER, Y_I, Y_IP)
-    via(side * OUTER, Y_IP, 1, 3)
-    base(side * INNER, Y_I, Y_IN)
-    via(side * INNER, Y_IN, 1, 2)
-horizontal(3, Y_IP, -OUTER, OUTER)
-horizontal(2, Y_IN, -INNER, INNER)
+# The lower line couples into the Q collector joins and the upper one into the I emitter straps.
+# These levels balance the two in the extracted core.
+Y_IP, Y_IN = channel(Y_Q, 2.85), channel(Y_Q, 3.85)
+lo_pair(Y_I, Y_IP, Y_IN)
 
 # LOADS AND IF CAPS (outp left, outn right)
 Y_OUTN, Y_OUTP = channel(Y_I, 0), channel(Y_I, 1)
@@ -279,10 +284,12 @@ horizontal(2, Y_VCC, -WIDTH, WIDTH, width=1.0)
 # LO FEEDS FROM THE TOP EDGE, RF AND TAIL FROM THE BOTTOM
 Y_TOP = Y_CAP + CAP_SIDE + 1.0
 Y_BOTTOM = Y_GND - 1.2
-feeds = (("ip", -0.9, Y_IP, 3), ("in", 0.9, Y_IN, 2), ("qp", -2.6, Y_QP, 3), ("qn", 2.6, Y_QN, 2))
-for name, x, y, metal in feeds:
+# The Q feeds cross the whole stack, so they run nearest the axis. A feed couples most into the
+# stacked nodes on its own side, so ip's goes right and in's left to even out the x1 lean of ip's line.
+feeds = (("ip", 2.6, Y_IP), ("in", -2.6, Y_IN), ("qp", -0.9, Y_QP), ("qn", 0.9, Y_QN))
+for name, x, y in feeds:
     vertical(4, x, y, Y_TOP)
-    via(x, y, metal, 4)
+    via(x, y, 3, 4)
     pin(4, x, Y_TOP, name)
 vertical(3, 0, Y_TAIL_BIAS, Y_BOTTOM)
 
