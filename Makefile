@@ -1,5 +1,6 @@
 CORNER ?= typical
 SEED ?= 7
+VIEW ?= extracted
 PYTHON ?= python3
 
 .PHONY: all sim cal test deps signoff layout crossings model datasheet clean
@@ -11,11 +12,14 @@ include rtl/rtl.mk
 deps:
 	@$(PYTHON) -c "import numpy, scipy, pytest, gdstk, matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet numpy scipy gdstk pytest matplotlib
 
-sim: deps cosim
-	@$(PYTHON) tools/report.py sim --corner $(CORNER)
+# The extracted view needs the core drawn and extracted as sign-off does it.
+CORE_VIEW = $(if $(filter extracted,$(VIEW)),build/extracted/core.spice)
 
-cal: deps cosim
-	@$(PYTHON) tools/report.py cal --corner $(CORNER) --seed "$(SEED)"
+sim: deps cosim $(CORE_VIEW)
+	@$(PYTHON) tools/report.py sim --corner $(CORNER) --view "$(VIEW)"
+
+cal: deps cosim $(CORE_VIEW)
+	@$(PYTHON) tools/report.py cal --corner $(CORNER) --seed "$(SEED)" --view "$(VIEW)"
 
 test: deps cosim
 	$(PYTHON) -m pytest -q tests
@@ -28,6 +32,12 @@ benches/headroom_probes.inc: tools/headroom_probes.py spice/*.cir benches/analog
 
 layout: deps
 	$(PYTHON) layout/core.py
+
+build/gds/core.gds: layout/core.py | deps
+	$(PYTHON) layout/core.py
+
+build/extracted/core.spice: build/gds/core.gds spice/core.cir signoff/core.toml
+	signoff extract signoff/core.toml core
 
 # CROSSINGS
 # Each block's shortest bench at the corners that the locked ones never pair, and the headroom

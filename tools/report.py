@@ -19,9 +19,9 @@ CAL_FIGURES = [
 ]
 
 
-def run_all(benches, corner, seed=None):
+def run_all(benches, corner, view, seed=None):
     with ThreadPoolExecutor(len(benches)) as pool:
-        futures = {bench: pool.submit(run_bench.run, bench, corner, seed) for bench in benches}
+        futures = {bench: pool.submit(run_bench.run, bench, corner, seed, view=view) for bench in benches}
         return {bench: run_bench.figures(future.result()[1]) for bench, future in futures.items()}
 
 
@@ -31,18 +31,18 @@ def pick(found, bench, name):
     return found[bench][name]
 
 
-def sim(corner):
-    found = run_all(sorted({bench for _, bench, _, _, _ in SIM_FIGURES}), corner)
+def sim(corner, view):
+    found = run_all(sorted({bench for _, bench, _, _, _ in SIM_FIGURES}), corner, view)
     for label, bench, name, unit, state in SIM_FIGURES:
-        print(f"{label:<16} {pick(found, bench, name):8.2f} {unit:<3} schematic, {bench} bench, {state}, corner {corner}")
+        print(f"{label:<16} {pick(found, bench, name):8.2f} {unit:<3} {view} core, {bench} bench, {state}, corner {corner}")
 
 
-def cal(corner, seed):
-    found = run_all(["whole"], corner, seed)
-    print(f"mismatch sample {seed}, corner {corner}, schematic, whole bench")
+def cal(corner, seed, view):
+    found = run_all(["whole"], corner, view, seed)
     for label, name, unit in CAL_FIGURES:
         value = pick(found, "whole", name)
-        print(f"{label:<19} {value:8.2f} {unit}" if unit else f"{label:<19} {value:8.0f}")
+        figure = f"{value:8.2f}" if unit else f"{value:8.0f}"
+        print(f"{label:<19} {figure} {unit:<3} {view} core, whole bench, mismatch sample {seed}, corner {corner}")
 
 
 def main():
@@ -50,16 +50,18 @@ def main():
     parser.add_argument("job", choices=["sim", "cal"])
     parser.add_argument("--corner", default="typical")
     parser.add_argument("--seed", default="")
+    parser.add_argument("--view", default="extracted")
     args = parser.parse_args()
     try:
         run_bench.corner_of(args.corner)
+        run_bench.view_of(args.view)
         if args.job == "sim":
-            sim(args.corner)
+            sim(args.corner, args.view)
         else:
             seed = run_bench.seed_of(args.seed)
             if seed is None:
                 raise run_bench.UsageError("make cal needs SEED, a whole number of 1 or more")
-            cal(args.corner, seed)
+            cal(args.corner, seed, args.view)
     except (run_bench.UsageError, RuntimeError) as error:
         sys.exit(f"error: {error}")
 

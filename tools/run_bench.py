@@ -10,6 +10,10 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "slarim.limits.toml"
 CONFIG = ROOT / "signoff" / "slarim.toml"
+SCHEMATIC_CORE = ROOT / "spice" / "core.cir"
+EXTRACTED_CORE = ROOT / "build" / "extracted" / "core.spice"
+EXTRACTED_FROM = [ROOT / "build" / "gds" / "core.gds", ROOT / "layout" / "core.py", SCHEMATIC_CORE]
+VIEWS = ("extracted", "schematic")
 
 
 class UsageError(Exception):
@@ -55,16 +59,56 @@ def spiceinit(folder):
     (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
-def expand(text, folder, depth=0):
-    """The deck with $ROOT filled in and the project's own includes read in, as sign-off reads it."""
+def view_of(name):
+    if name not in VIEWS:
+        raise UsageError(f"unknown view '{name}'; the views are {', '.join(VIEWS)}")
+    return name
+
+
+def ports(text, source):
+    """Name and ports of the one subcircuit in a netlist."""
+    found = re.findall(r"(?im)^\s*\.subckt\s+(.+)$", text)
+    if len(found) != 1:
+        raise UsageError(f"{source} holds {len(found)} subcircuits, not one")
+    return found[0].split()
+
+
+def shown(path):
+    return path.relative_to(ROOT) if ROOT in path.parents else path
+
+
+def extracted_core():
+    """The core that sign-off simulates, extracted from the drawn layout.
+
+    A missing or stale extraction stops the run, so that a figure never comes from the schematic by default.
+    """
+    if not EXTRACTED_CORE.is_file():
+        raise UsageError(f"{shown(EXTRACTED_CORE)} is missing; run make layout, then signoff extract signoff/core.toml core")
+    for source in EXTRACTED_FROM:
+        if source.is_file() and source.stat().st_mtime > EXTRACTED_CORE.stat().st_mtime:
+            raise UsageError(f"{shown(EXTRACTED_CORE)} is older than {shown(source)}; "
+                             "run make layout, then signoff extract signoff/core.toml core")
+    text = EXTRACTED_CORE.read_text()
+    if ports(text, EXTRACTED_CORE.name) != ports(SCHEMATIC_CORE.read_text(), SCHEMATIC_CORE.name):
+        raise UsageError(f"{shown(EXTRACTED_CORE)} does not have the name and ports of {shown(SCHEMATIC_CORE)}")
+    return text
+
+
+def expand(text, folder, view="extracted", depth=0):
+    """The deck with $ROOT filled in and the project's own includes read in, as sign-off reads it.
+
+    In the extracted view the core's schematic is replaced by its extracted netlist, as at sign-off.
+    """
     if depth > 10:
         raise UsageError("the project's includes nest more than ten deep")
     lines = []
     for line in text.replace("$ROOT", str(ROOT)).split("\n"):
         match = re.match(r"\s*\.include\s+['\"]?([^'\"\s]+)", line, re.I)
         path = (folder / match[1]).resolve() if match else None
-        if path and ROOT in path.parents:
-            lines.append(expand(path.read_text(), path.parent, depth + 1))
+        if path == SCHEMATIC_CORE and view == "extracted":
+            lines.append(extracted_core())
+        elif path and ROOT in path.parents:
+            lines.append(expand(path.read_text(), path.parent, view, depth + 1))
         else:
             lines.append(line)
     return "\n".join(lines)
@@ -77,21 +121,29 @@ def post_command(bench):
     raise UsageError(f"signoff/slarim.toml has no bench named {bench}")
 
 
-def run(bench, corner_name, seed=None, folder=None, deck=None, params=()):
+def write_deck(bench, corner_name, seed=None, folder=None, deck=None, params=(), view="extracted"):
+    """The run folder with its run.sp and .spiceinit, and the bench's post command."""
     corner = corner_of(corner_name)
+    view_of(view)
     post = None if deck else post_command(bench)
     deck = Path(deck or ROOT / "benches" / f"{bench}.sp")
     if not deck.is_file():
         raise UsageError(f"there is no bench deck {deck}")
-    folder = Path(folder or ROOT / "build" / "run" / (f"{bench}-{corner_name}" + (f"-seed{seed}" if seed else "")))
+    name = f"{bench}-{corner_name}" + (f"-seed{seed}" if seed else "") + ("-schematic" if view == "schematic" else "")
+    folder = Path(folder or ROOT / "build" / "run" / name)
     folder.mkdir(parents=True, exist_ok=True)
     spiceinit(folder)
     title, _, body = deck.read_text().partition("\n")
-    body = expand(body, deck.parent)
+    body = expand(body, deck.parent, view)
     # Same order as at sign-off: the corner's parameters come after the deck's defaults.
     params = [*params, ("vdd", corner["vdd"]), *corner.get("params", {}).items()]
     text = f"{title}\n{header(corner, seed)}{body}\n" + "".join(f".param {name}={value}\n" for name, value in params) + ".end\n"
     (folder / "run.sp").write_text(text)
+    return folder, post
+
+
+def run(bench, corner_name, seed=None, folder=None, deck=None, params=(), view="extracted"):
+    folder, post = write_deck(bench, corner_name, seed, folder, deck, params, view)
     environment = os.environ | {"SPICE_USERINIT_DIR": str(folder), "PDK": "ihp-sg13g2", "ROOT": str(ROOT)}
     with open(folder / "run.log", "w") as log:
         done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT, env=environment)
@@ -121,9 +173,10 @@ def main():
     parser.add_argument("--corner", default="typical")
     parser.add_argument("--seed", default=None)
     parser.add_argument("--out", default=None)
+    parser.add_argument("--view", default="extracted")
     args = parser.parse_args()
     try:
-        folder, text = run(args.bench, args.corner, seed_of(args.seed), args.out)
+        folder, text = run(args.bench, args.corner, seed_of(args.seed), args.out, view=args.view)
     except (UsageError, RuntimeError) as error:
         sys.exit(f"error: {error}")
     for name, value in figures(text).items():
