@@ -202,3 +202,28 @@ The change pulls the I row down when hot by eight times the difference of a PTAT
    * - If ptat_gate comes up before sink_gate, the sink could draw about 0.3 mA from bias_i for a moment during start-up. No hazard at DC was found, because the branch loads only the ptat_gate and sink_gate mirrors and draws nothing in the zero state.
      - minor
      - None. The startup bench reads the tail and DAC reference currents at three corners, not bias_i.
+
+Review of the drawn core
+------------------------
+
+The landed design was reviewed on a clean clone, with runs at corners and mismatch draws that the project had not run. The cases below are those of the drawn core and of the make targets.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 10 30 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - D5
+     - make sim and make cal simulated the core's schematic and marked each line so, while sign-off judges the extracted core, so the main command printed a gain above the signed-off one.
+     - moderate
+     - Both targets extract the drawn core as sign-off does (``signoff extract signoff/core.toml core``, redone whenever the layout script or the core's schematic is newer), put the extracted netlist in place of the core's schematic, and name the view in every printed line. A missing or stale extraction, or one whose ports differ from the schematic's, stops the run. ``VIEW=schematic`` keeps the schematic on request, and an unknown view stops with a message.
+     - tests/test_make.py (the deck holds the extracted core by default and the schematic on request, a missing, stale or mismatched extraction stops, an unknown view stops, every line names the view); ``make sim`` at typical at commit fb641ed, 12.84 dB after calibration on the extracted core, as the nominal whole bench of ``signoff sim`` on the same layout.
+   * - D6
+     - The LO feeds were not matched. ip and qp ran on Metal3 across the outer bases and in and qn on Metal2 between the inner ones, so ip carried 6.32 fF against 4.32 fF for in, qp 6.41 against 4.60 fF for qn, and ip coupled 0.80 and 0.42 fF into x1 and x2 where in coupled 0.47 and 0.22 fF.
+     - moderate
+     - Both phases of each pair run on Metal3 across the whole quad, the inner phase carried on to the outer columns, with the line levels and feed positions set so that the extracted capacitances and couplings balance. The I pair agrees within 5 % in total and into x1 and x2. The Q pair agrees within 9 % in total and 6 % in its summed coupling into the stacked nodes, with 12 % (0.035 fF) left on its coupling into c2 (design notes, drawn core).
+     - ``signoff extract signoff/core.toml core`` before and after; ``signoff run signoff/core.toml`` at commit fb641ed, SIGNOFF PASS with the planted layout fault caught by LVS and the mixer gain at 12.46, 9.42 and 14.04 dB at typical, slow and fast and 6.68 dB at slow and 85 C (extracted core); nominal whole bench at typical, offset before trim 4.73 mV before and 2.79 mV after.

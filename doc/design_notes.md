@@ -57,6 +57,7 @@ These notes keep what we learned while building Slarim on transistors: every des
 - **Stability bench at two crossings.** The stability bench stops at fast_slow_passives and slow_hbt_hot_ss, where the operating point of one opened loop meets a singular matrix before gmin stepping converges, and the bench treats that as a failed run (make crossings). It runs at the three corners and the other six crossings, with 73.6 degrees or more.
 - **Start-up step at fast.** With the PTAT bias the startup bench stopped at fast, 0.5 us into the 1 us ramp, with a time step too small on the self-heating of the PTAT unit device, which was just turning on. The bench now limits its step to 0.2 ns and runs at the three corners and the seven crossings (signoff sim, outside CI).
 - **Q phase fault no longer caught.** The planted slip that feeds the Q row with the I phases dropped the first cut's gain under 6 dB, but the PTAT bias gives 12.48 dB at typical, and with the slip the gain is still 12.27 dB. With a 0.3 V LO the quads switch softly, so the product of two quads on the same phase keeps a strong term at twice the LO. The slip stays in the faults folder as a listed miss, and the planted circuit fault is now a DAC reference drawn at the wrong length, which halves the trim reach.
+- **make sim on the schematic.** make sim and make cal simulated the core's schematic, while sign-off judges the extracted core, so the main command printed a better gain than the signed-off one. Both now extract the drawn core with `signoff extract signoff/core.toml core` as a make step, put the extracted netlist in place of the core's schematic as sign-off does, and stop on a missing or stale extraction rather than fall back to the schematic. VIEW=schematic keeps the schematic on request. At commit fb641ed `make sim` printed 12.84 dB after calibration, 12.18 dB at -22 dBm, 1.10 mV after trim and 12.26 mA at typical, each line marked as the extracted core, the same gain, offset and current as the nominal whole bench of `signoff sim` on that layout.
 - **Bias loop gain at fast.** The .ac loop gain of the tail reference loop at fast started at -180 degrees, which looked like positive feedback below 100 kHz. A DC sweep showed that the self-heating npn13G2 at the tail reference gives .ac an output conductance of the wrong sign (-0.2 uS, against +1.45 uS from the sweep). The crossover is unaffected. The stability bench therefore takes each loop's sign and static gain from two operating points, and its margin from the .ac run at crossover.
 
 ## Drawn core
@@ -65,6 +66,20 @@ These notes keep what we learned while building Slarim on transistors: every des
 - **Pin rules.** Ports labelled on bare wire ends broke the kit's pin rules. Each port now has its own pad on the metal and its pin layer, the size of a via pad.
 - **Riser short.** In a first draft one metal riser shorted c1 to e1, which LVS reported as a merged net. The riser was moved off the other net's strip.
 - **Wire estimates.** The schematic's wire estimates on x1, x2, c1, c2, e1 and e2 (2 to 3 fF) were removed once the core was drawn. Extraction gives 2.8 and 2.9 fF on c1 and c2, 5.4 and 5.1 fF on x1 and x2, and 4.0 fF on e1 and e2 (signoff run of the core configuration, extracted layout).
+- **LO feeds not matched.** In the first drawing the outer phase of each pair (ip, qp) ran on Metal3 across all four bases and the inner one (in, qn) on Metal2 between the two inner bases only, so the outer phases carried about 2 fF more and ip coupled 0.80 fF into x1 where in coupled 0.47 fF. Both phases of each pair now run on Metal3 across the whole quad, with the inner phase carried on past its bases to the outer columns, so that both lines cross the same stacked-node wires. Two effects remained, and the levels and feed positions were set against them in the extracted core. The lower I line couples into the Q collector joins and the upper one into the I emitter straps, and each Metal4 feed couples most into the stacked nodes on its own side. The I lines moved 0.85 um further from the Q collector joins, the ip feed runs right of the axis and the in feed left, and the Q feeds, which pass the whole stack, run nearest the axis.
+
+The table gives each LO net's extracted capacitance and its couplings into the stacked nodes, before and after, in fF (`signoff extract signoff/core.toml core`, extracted layout of commit 6ef6442 and of commit d69f86f).
+
+| LO net | Total | Into x1 | Into x2 | Into c1 | Into c2 |
+|---|---|---|---|---|---|
+| ip | 6.32 / 6.59 | 0.797 / 0.443 | 0.417 / 0.386 | 0.021 / 0.014 | 0.021 / 0.014 |
+| in | 4.32 / 6.31 | 0.465 / 0.462 | 0.220 / 0.375 | 0 / 0 | 0 / 0 |
+| qp | 6.41 / 7.05 | 0.102 / 0.059 | 0.064 / 0.057 | 0.337 / 0.290 | 0.287 / 0.266 |
+| qn | 4.60 / 6.42 | 0.056 / 0.064 | 0.154 / 0.072 | 0.209 / 0.278 | 0.257 / 0.301 |
+
+The I pair now agrees within 5 % in its total and in its couplings into x1 and x2, and ip keeps 0.014 fF into each of c1 and c2 where in has none. The Q pair agrees within 9 % in its total, 6 % in its summed coupling into the four stacked nodes (0.671 against 0.715 fF) and 4 % into c1, but qn couples 12 % more into c2 (0.035 fF) and 0.015 fF more into x2. Scans with the two Q levels exchanged showed that the upper line couples more into the Q row above it, whichever phase it carries, and two lines on one layer cannot share a level. The two lines of each pair now run side by side, so the coupling between the phases of a pair rose from 1.19 to 2.19 fF (ip to in) and from 0.22 to 2.31 fF (qp to qn). The stacked nodes stay under 10 fF (x1 5.40 and 5.18 fF, x2 5.14 and 5.26, c1 2.84 and 2.87, c2 2.93 and 2.96, before and after).
+
+The nominal whole bench at typical (`signoff sim signoff/slarim.toml whole --corner typical --samples 0 -j 1`, extracted core, no mismatch) read an offset before trim of 4.73 mV before and 2.79 mV after (commit 6ef6442, in an export of that commit, and commit d69f86f). The search ended on code 30 and 31 with 2.87 and 1.10 mV after trim, and the gain after calibration moved from 12.76 to 12.84 dB. The two runs accepted 114,093 and 114,024 time points in 505 and 560 s of analysis, on a machine shared with other runs. `signoff run signoff/core.toml` at commit fb641ed gave SIGNOFF PASS, with the mixer gain of the extracted core at 12.46, 9.42 and 14.04 dB at typical, slow and fast and 6.68 dB at slow and 85 C, and its planted layout fault caught by LVS.
 
 ## CPU time
 
