@@ -11,7 +11,7 @@ import offset_record  # noqa: E402
 def write_draw(run, corner, seed, offset, code0, code63, extra=""):
     folder = run / "spec" / "dac" / f"{corner}_sample_{seed}"
     folder.mkdir(parents=True)
-    (folder / "run.log").write_text(f"offset_reset_mv = {offset}\ncode0_mv = {code0}\ncode63_mv = {code63}\n{extra}")
+    (folder / "run.log").write_text(f"Circuit = slarim\noffset_reset_mv = {offset}\ncode0_mv = {code0}\ncode63_mv = {code63}\n{extra}")
 
 
 def test_margin_follows_the_sign_of_the_offset():

@@ -29,6 +29,8 @@ def printed(folder):
         raise RecordError(f"{folder} holds no log")
     for log in logs:
         for name, value in re.findall(r"(?m)^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$", log.read_text(errors="replace")):
+            if name.lower() not in FIGURES:
+                continue
             try:
                 found[name.lower()] = float(value)
             except ValueError:
