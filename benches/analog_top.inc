@@ -3,6 +3,7 @@
 * RF, TWO 50 OHM SOURCES IN ANTIPHASE
 .param arf='sqrt(8*100*1e-3*pow(10, prf_dbm/10))/2'
 .csparam arf=arf
+.csparam lo_delay=lo_delay
 vrfp rf_emfp 0 sin(0 {arf} 122.5g {rf_delay} 0 0)
 vrfn rf_emfn 0 sin(0 {arf} 122.5g {rf_delay} 0 180)
 rrfp rf_emfp rfp 50

@@ -1,42 +1,37 @@
 Slarim trim DAC reach at the IF output, codes 32, 0 and 63
 * RF terminated: its source never starts within the run
-.param vdd=3.3 vdd_logic=1.2 prf_dbm=-34 alo=0.3 lo_delay=70n rf_delay=1
+.param vdd=3.3 vdd_logic=1.2 prf_dbm=-34 alo=0.3 lo_delay=160n rf_delay=1
+.param code5=1 code4=0 code3=0 code2=0 code1=0 code0=0
 .include $ROOT/benches/analog_top.inc
+.include $ROOT/benches/held.inc
 
-* SUPPLIES, 10 NS RAMP
-vcc vcc 0 pwl(0 0 10n {vdd})
-vlogic vdd_logic 0 pwl(0 0 10n {vdd_logic})
-
-* CODE 32, THEN 0 FROM 73 NS, THEN 63 FROM 76 NS
-vc5 c5_drive 0 pwl(0 0 10n {vdd_logic} 73n {vdd_logic} 73.05n 0 76n 0 76.05n {vdd_logic})
-vlow c_low_drive 0 pwl(0 0 76n 0 76.05n {vdd_logic})
-rc5 c5_drive c5 50
-rc4 c_low_drive c4 50
-rc3 c_low_drive c3 50
-rc2 c_low_drive c2 50
-rc1 c_low_drive c1 50
-rc0 c_low_drive c0 50
-
-* COMPARATOR IDLE
-vclk clk_drive 0 0
-rclk clk_drive clk 50
-vbusy busy_drive 0 0
-rbusy busy_drive busy 50
-
+* EACH CODE FROM POWER-UP
+* A code step moves the self-heating of the core and buffer, and the IF output still creeps by about
+* 0.1 mV/ns 2 to 4 ns after a step of code 32 to 0. Each code is therefore held from power-up in a run
+* of its own, which costs fewer time points than waiting out the creep with the LO running.
 .control
 save v(ifp) v(ifn) @q.xdut.xcore.xq11.qnpn13g2[ic] @q.xdut.xcore.xq12.qnpn13g2[ic]
-tran 0.5p 79n 0 20p uic
-let output = v(ifp) - v(ifn)
-meas tran mid avg output from=72n to=73n
-meas tran bottom avg output from=75n to=76n
-meas tran top avg output from=78n to=79n
-let span_down_mv = 1e3*abs(bottom - mid)
-let span_up_mv = 1e3*abs(mid - top)
-let lsb_mv = 1e3*abs(bottom - top)/63
-print span_down_mv span_up_mv lsb_mv
+let tran_stop = lo_delay + 5e-9
+tran 0.5p $&tran_stop 0 20p uic
 let tail = @q.xdut.xcore.xq11.qnpn13g2[ic] + @q.xdut.xcore.xq12.qnpn13g2[ic]
-meas tran tail_a avg tail from=78n to=79n
-let tail_ma = 1e3*tail_a
-print tail_ma
+wrdata dac_32.txt v(ifp)-v(ifn) tail
+
+alterparam code5=0
+reset
+tran 0.5p $&tran_stop 0 20p uic
+let tail = @q.xdut.xcore.xq11.qnpn13g2[ic] + @q.xdut.xcore.xq12.qnpn13g2[ic]
+wrdata dac_0.txt v(ifp)-v(ifn) tail
+
+alterparam code5=1
+alterparam code4=1
+alterparam code3=1
+alterparam code2=1
+alterparam code1=1
+alterparam code0=1
+reset
+tran 0.5p $&tran_stop 0 20p uic
+let tail = @q.xdut.xcore.xq11.qnpn13g2[ic] + @q.xdut.xcore.xq12.qnpn13g2[ic]
+wrdata dac_63.txt v(ifp)-v(ifn) tail
+echo "lo_delay $&lo_delay" > dac_stimulus.txt
 rusage all
 .endc

@@ -82,3 +82,13 @@ def db(ratio):
     if not ratio > 0:
         raise MeasureError(f"a gain of {ratio:g} has no value in dB")
     return 20 * math.log10(ratio)
+
+
+def settled(name, figure, start, stop, tolerance):
+    """figure(start, stop) over the whole window, once its values over the two halves agree within tolerance."""
+    middle = (start + stop) / 2
+    first, second = figure(start, middle), figure(middle, stop)
+    if not abs(first - second) <= tolerance:
+        raise MeasureError(f"{name} has not settled: {first:.6g} and {second:.6g} over the halves of "
+                           f"{1e9 * start:g} to {1e9 * stop:g} ns, {tolerance:g} allowed")
+    return figure(start, stop)

@@ -1,5 +1,5 @@
 Slarim conversion gain at -34 dBm, reset code
-.param vdd=3.3 vdd_logic=1.2 prf_dbm=-34 alo=0.3 lo_delay=70n rf_delay=70n
+.param vdd=3.3 vdd_logic=1.2 prf_dbm=-34 alo=0.3 lo_delay=160n rf_delay=160n
 .param code5=1 code4=0 code3=0 code2=0 code1=0 code0=0
 * STEP CONTROL
 * Gear stops at 3.135 V and 85 C with tt or ff models on the step into the LO start, with a NaN in
@@ -12,7 +12,6 @@ Slarim conversion gain at -34 dBm, reset code
 
 .control
 set run = mixer
-set report_tail
 source $ROOT/benches/conversion.ctl
 rusage all
 .endc

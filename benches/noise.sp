@@ -1,8 +1,9 @@
 Slarim double-sideband noise figure, estimate from .noise with the quads held
-.param vdd=3.3 vdd_logic=1.2 prf_dbm=-34 alo=0.3 lo_delay=70n rf_delay=70n
+.param vdd=3.3 vdd_logic=1.2 prf_dbm=-34 alo=0.3 lo_delay=160n rf_delay=160n
 .param code5=1 code4=0 code3=0 code2=0 code1=0 code0=0
 .param hold=0 sign_i=1 sign_q=1
 .csparam arf=arf
+.csparam lo_delay=lo_delay
 .include $ROOT/benches/held.inc
 
 * ANALOG TOP WITH THE LO BASES REACHABLE
@@ -46,13 +47,12 @@ cif ifp ifn 200f
 
 .control
 save v(ifp) v(ifn) v(bp) v(bn) v(loadp) v(loadn) @q.xcore.xq11.qnpn13g2[ic] @q.xcore.xq12.qnpn13g2[ic]
-tran 0.5p 77n 0 20p uic
-wrdata mixer.txt v(ifp)-v(ifn) v(bp)-v(bn) v(loadp)-v(loadn)
+let tran_stop = lo_delay + 7e-9
+tran 0.5p $&tran_stop 0 20p uic
+let tail = @q.xcore.xq11.qnpn13g2[ic] + @q.xcore.xq12.qnpn13g2[ic]
+wrdata mixer.txt v(ifp)-v(ifn) v(bp)-v(bn) v(loadp)-v(loadn) tail
 echo "arf $&arf" > stimulus.txt
-let tail_sum = @q.xcore.xq11.qnpn13g2[ic] + @q.xcore.xq12.qnpn13g2[ic]
-meas tran tail_a avg tail_sum from=73n to=77n
-let tail_ma = 1e3*tail_a
-print tail_ma
+echo "lo_delay $&lo_delay" >> stimulus.txt
 
 * FOUR SWITCHING STATES
 set first = 1

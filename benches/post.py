@@ -12,7 +12,20 @@ from measure import MeasureError  # noqa: E402
 
 IF_HZ = 0.5e9
 RF_HZ = 122.5e9
-SETTLED = (73e-9, 77e-9)  # two IF periods, 3 ns after the LO and RF start
+
+# SETTLING
+# Every figure is read over a window whose two halves must agree, each half holding whole periods of
+# what rides on the figure (the IF, or the 500 MHz clock in the whole bench). The gain tolerance is
+# under the least margin of the gain rows, and five times the spread of settled windows. Means of the
+# IF output are held to 0.1 mV, under 3 % of a trim LSB. The tail tolerance of 3 uA is 0.1 % of its
+# current, about 0.02 dB of gain.
+GAIN_TOLERANCE_DB = 0.05
+OFFSET_TOLERANCE_MV = 0.1
+TAIL_TOLERANCE_MA = 0.003
+VCE_TOLERANCE_V = 1e-3     # a quarter of the hot headroom row's margin
+SUPPLY_TOLERANCE_MA = 0.05  # a quarter percent of the supply current row
+
+CONVERSION = (3e-9, 7e-9)  # from the LO and RF start, two IF periods
 
 
 def stimulus(folder, name):
@@ -32,16 +45,36 @@ def stimulus(folder, name):
     return found
 
 
+def start_time(levels, path):
+    if "lo_delay" not in levels:
+        raise MeasureError(f"{path} gives no LO start time")
+    return levels["lo_delay"]
+
+
+def settled_level_db(name, time, value, frequency, window):
+    """Amplitude at frequency in dB re 1 V, checked for settling over the window."""
+    return measure.settled(name, lambda start, stop: measure.db(measure.amplitude(time, value, frequency, start, stop)),
+                           *window, GAIN_TOLERANCE_DB)
+
+
+def settled_tail_ma(time, value, window):
+    return measure.settled("tail_ma", lambda start, stop: 1e3 * measure.mean(time, value, start, stop), *window, TAIL_TOLERANCE_MA)
+
+
 def conversion(folder, data_file, stimulus_file):
-    """Gain in dB and the IF, RF base and buffer input amplitudes of one settled run."""
-    data = measure.read_wrdata(folder / data_file, ["if", "rf_base", "buffer_in"])
-    available = stimulus(folder, stimulus_file)["arf"]
+    """Gain in dB, the IF, RF base and buffer input amplitudes and the core tail current of one run."""
+    data = measure.read_wrdata(folder / data_file, ["if", "rf_base", "buffer_in", "tail"])
+    levels = stimulus(folder, stimulus_file)
+    if "arf" not in levels:
+        raise MeasureError(f"{folder / stimulus_file} gives no RF amplitude")
+    start = start_time(levels, folder / stimulus_file)
+    window = tuple(start + offset for offset in CONVERSION)
     time = data["time"]
-    if_amplitude = measure.amplitude(time, data["if"], IF_HZ, *SETTLED)
     return {
-        "gain_db": measure.db(if_amplitude / available),
-        "rf_base_mv": 1e3 * measure.amplitude(time, data["rf_base"], RF_HZ, *SETTLED),
-        "buffer_in_mv": 1e3 * measure.amplitude(time, data["buffer_in"], IF_HZ, *SETTLED),
+        "gain_db": settled_level_db("gain_db", time, data["if"], IF_HZ, window) - measure.db(levels["arf"]),
+        "rf_base_mv": 1e3 * 10 ** (settled_level_db("rf_base_mv", time, data["rf_base"], RF_HZ, window) / 20),
+        "buffer_in_mv": 1e3 * 10 ** (settled_level_db("buffer_in_mv", time, data["buffer_in"], IF_HZ, window) / 20),
+        "tail_ma": settled_tail_ma(time, data["tail"], window),
     }
 
 
@@ -54,13 +87,14 @@ def compression(folder):
     large = conversion(folder, "large.txt", "large_stimulus.txt")
     return {"gain_small_db": small["gain_db"], "gain_large_db": large["gain_db"],
             "delta_db": small["gain_db"] - large["gain_db"],
-            "buffer_in_mv": large["buffer_in_mv"], "rf_base_mv": large["rf_base_mv"]}
+            "buffer_in_mv": large["buffer_in_mv"], "rf_base_mv": large["rf_base_mv"], "tail_ma": small["tail_ma"]}
 
 
 def lo_drive(folder):
     full = conversion(folder, "full.txt", "full_stimulus.txt")
     half = conversion(folder, "half.txt", "half_stimulus.txt")
-    return {"gain_full_db": full["gain_db"], "gain_half_db": half["gain_db"], "drop_db": full["gain_db"] - half["gain_db"]}
+    return {"gain_full_db": full["gain_db"], "gain_half_db": half["gain_db"], "drop_db": full["gain_db"] - half["gain_db"],
+            "tail_ma": full["tail_ma"]}
 
 
 BOLTZMANN = 1.380649e-23
@@ -70,7 +104,8 @@ SOURCE_OHMS = 100.0
 
 def noise(folder):
     """Double-sideband noise figure from the output noise of the four held states and the transient gain."""
-    gain = conversion(folder, "mixer.txt", "stimulus.txt")["gain_db"]
+    settled = conversion(folder, "mixer.txt", "stimulus.txt")
+    gain = settled["gain_db"]
     path = folder / "noise.txt"
     if not path.is_file():
         raise MeasureError(f"{path} is missing")
@@ -87,18 +122,70 @@ def noise(folder):
         raise MeasureError(f"{path} holds {len(densities)} switching states, not 4")
     output = sum(density ** 2 for density in densities) / 4
     source = 2 * 10 ** (gain / 10) * BOLTZMANN * REFERENCE_KELVIN * SOURCE_OHMS
-    return {"gain_db": gain, "output_nv": 1e9 * output ** 0.5, "nf_dsb_db": 10 * math.log10(output / source)}
+    return {"gain_db": gain, "output_nv": 1e9 * output ** 0.5, "nf_dsb_db": 10 * math.log10(output / source),
+            "tail_ma": settled["tail_ma"]}
+
+
+# DAC BENCH
+# Each code is held from power-up in a run of its own, and read over two halves of 61 LO periods.
+DAC_RUNS = {"offset_reset_mv": "dac_32.txt", "code0_mv": "dac_0.txt", "code63_mv": "dac_63.txt"}
+DAC_WINDOW = (3e-9, 5e-9)
+DAC_STEPS = 63
+
+
+def dac(folder):
+    start = start_time(stimulus(folder, "dac_stimulus.txt"), folder / "dac_stimulus.txt")
+    window = (start + DAC_WINDOW[0], start + DAC_WINDOW[1])
+    figures, runs = {}, {}
+    for name, data_file in DAC_RUNS.items():
+        runs[name] = measure.read_wrdata(folder / data_file, ["if", "tail"])
+        time, output = runs[name]["time"], runs[name]["if"]
+        figures[name] = measure.settled(name, lambda begin, end: 1e3 * measure.mean(time, output, begin, end), *window,
+                                        OFFSET_TOLERANCE_MV)
+    top_run = runs["code63_mv"]
+    middle, bottom, top = figures["offset_reset_mv"], figures["code0_mv"], figures["code63_mv"]
+    figures.update({
+        "span_down_mv": abs(bottom - middle),
+        "span_up_mv": abs(middle - top),
+        "lsb_mv": abs(bottom - top) / DAC_STEPS,
+        "tail_ma": settled_tail_ma(top_run["time"], top_run["tail"], window),
+    })
+    return figures
+
+
+# HEADROOM BENCH
+# The deck takes the least and greatest VCE of every HBT over each half of two IF periods and writes
+# them with the tail current of each half.
+
+def headroom(folder):
+    path = folder / "headroom.txt"
+    halves = stimulus(folder, "headroom.txt")
+    figures = {}
+    for name, key, pick, tolerance, scale in (("vce_min_v", "vce_min", min, VCE_TOLERANCE_V, 1),
+                                              ("vce_max_v", "vce_max", max, VCE_TOLERANCE_V, 1),
+                                              ("tail_ma", "tail", None, TAIL_TOLERANCE_MA, 1e3)):
+        keys = [f"{key}_first", f"{key}_second"]
+        for key in keys:
+            if key not in halves:
+                raise MeasureError(f"{path} gives no {key}")
+        first, second = (scale * halves[key] for key in keys)
+        if not abs(first - second) <= tolerance:
+            raise MeasureError(f"{name} has not settled: {first:.6g} and {second:.6g} over the halves of its window, "
+                               f"{tolerance:g} allowed")
+        figures[name] = pick(first, second) if pick else (first + second) / 2
+    return figures
 
 
 # WHOLE BENCH
 # The windows count from the LO start, which the deck writes to its stimulus file. Reset is released
-# 3 ns after it on a falling clock edge, and the search raises done on its 13th rising clock edge,
-# about 25.1 ns later. A later done fails the run instead of moving the windows.
+# 7 ns after it on a falling clock edge, and the search raises done on its 13th rising clock edge,
+# about 25.1 ns later. A later done fails the run instead of moving the windows. The clock runs
+# through every window, so each window holds two clock periods.
 
-RELEASE = 3e-9                  # reset released on a falling clock edge
-BEFORE = (2e-9, 3e-9)
-TRIMMED = (29.5e-9, 31.5e-9)    # offset after trim and clock leakage, RF off
-GAIN = (33.5e-9, 37.5e-9)       # two IF periods
+RELEASE = 7e-9                  # reset released on a falling clock edge
+BEFORE = (3e-9, 7e-9)
+TRIMMED = (33.5e-9, 37.5e-9)    # offset after trim and clock leakage, RF off
+GAIN = (39.5e-9, 43.5e-9)
 DONE_LEAD = 1e-9
 IF_SETTLING = 2e-9
 
@@ -203,21 +290,34 @@ def whole(folder):
         raise MeasureError(f"the RF came on at {1e9 * levels['rf_delay']:g} ns, outside {1e9 * trimmed[1]:g} to {1e9 * latest:g} ns")
     setup, delay = decision_timing(time, data["clock"], logic["busy"], logic["cmp"], finished, threshold)
 
+    def offset_mv(start, stop):
+        return 1e3 * measure.mean(time, signal, start, stop)
+
+    def leakage_mv(start, stop):
+        return 1e3 * abs(measure.phasor(time, signal, IF_HZ, start, stop))
+
     leakage = measure.phasor(time, signal, IF_HZ, *trimmed)
-    wanted = measure.phasor(time, signal, IF_HZ, *gain) - leakage
+
+    def gain_db(start, stop):
+        return measure.db(abs(measure.phasor(time, signal, IF_HZ, start, stop) - leakage) / levels["arf"])
+
+    def supply_ma(start, stop):
+        return -1e3 * measure.mean(time, data["supply"], start, stop)
+
     return {
-        "offset_before_mv": 1e3 * abs(measure.mean(time, signal, *before)),
-        "offset_after_mv": 1e3 * abs(measure.mean(time, signal, *trimmed)),
-        "leakage_mv": 1e3 * abs(leakage),
-        "gain_db": measure.db(abs(wanted) / levels["arf"]),
-        "idd_ma": -1e3 * measure.mean(time, data["supply"], *gain),
+        "offset_before_mv": abs(measure.settled("offset_before_mv", offset_mv, *before, OFFSET_TOLERANCE_MV)),
+        "offset_after_mv": abs(measure.settled("offset_after_mv", offset_mv, *trimmed, OFFSET_TOLERANCE_MV)),
+        "leakage_mv": measure.settled("leakage_mv", leakage_mv, *trimmed, OFFSET_TOLERANCE_MV),
+        "gain_db": measure.settled("gain_db", gain_db, *gain, GAIN_TOLERANCE_DB),
+        "idd_ma": measure.settled("idd_ma", supply_ma, *gain, SUPPLY_TOLERANCE_MA),
         "cal_cycles": cycles_to_done(time, data["clock"], finished, threshold, release),
         "cmp_setup_ns": 1e9 * setup,
         "cmp_delay_ns": 1e9 * delay,
     }
 
 
-BENCHES = {"mixer": mixer, "compression": compression, "lo_drive": lo_drive, "noise": noise, "whole": whole}
+BENCHES = {"mixer": mixer, "compression": compression, "lo_drive": lo_drive, "noise": noise, "dac": dac,
+           "headroom": headroom, "whole": whole}
 
 
 def main():

@@ -98,9 +98,10 @@ xm_steep_sink bias_i steep gnd gnd sg13_hv_nmos w=20u l=2u ng=1 as=6.8p ad=6.8p 
 xr_buf vcc buf_source gnd rppd w=1u l=5.57u ; 0.15 V at 100 uA
 xm_buf buf_ref ptat_gate buf_source vcc sg13_hv_pmos w=25u l=1u ng=1 as=8.5p ad=8.5p ps=50.68u pd=50.68u ; 100 uA PTAT into the buffer's NMOS diode, so its gain is an rppd ratio
 * The DAC current is two thirds flat and one third PTAT. The PTAT share makes up for the buffer
-* gain, which falls when hot, so the LSB holds its window over temperature.
-xr_dac_flat vcc dac_flat_source gnd rppd w=1u l=51.8u ; 0.15 V at 11.1 uA
-xm_dac_flat dac_ref flat_gate dac_flat_source vcc sg13_hv_pmos w=2.8u l=1u ng=1 as=0.952p ad=0.952p ps=6.28u pd=6.28u ; 11.1 uA flat share
-xr_dac_ptat vcc dac_ptat_source gnd rppd w=0.5u l=52.3u ; 0.15 V at 5.5 uA
-xm_dac_ptat dac_ref ptat_gate dac_ptat_source vcc sg13_hv_pmos w=1.38u l=1u ng=1 as=0.4692p ad=0.4692p ps=3.44u pd=3.44u ; 5.5 uA PTAT share
+* gain, which falls when hot, so the LSB holds its window over temperature. Both shares are 3 % under
+* their first sizes, which put the settled LSB at fast on the 4 mV limit.
+xr_dac_flat vcc dac_flat_source gnd rppd w=1u l=53.4u ; 0.15 V at 10.8 uA
+xm_dac_flat dac_ref flat_gate dac_flat_source vcc sg13_hv_pmos w=2.72u l=1u ng=1 as=0.9248p ad=0.9248p ps=6.12u pd=6.12u ; 10.8 uA flat share
+xr_dac_ptat vcc dac_ptat_source gnd rppd w=0.5u l=53.9u ; 0.15 V at 5.3 uA
+xm_dac_ptat dac_ref ptat_gate dac_ptat_source vcc sg13_hv_pmos w=1.34u l=1u ng=1 as=0.4556p ad=0.4556p ps=3.36u pd=3.36u ; 5.3 uA PTAT share
 .ends bias

@@ -209,17 +209,22 @@ def test_a_search_that_never_ends_fails():
 
 # WHOLE BENCH FIGURES
 
-def whole_run(folder, leakage, signal, before, after, done_at=128.08e-9, rf_delay=131.5e-9, lo_delay=100e-9):
-    stop = lo_delay + 37.5e-9
+def whole_run(folder, leakage, signal, before, after, done_at=132.08e-9, rf_delay=137.5e-9, lo_delay=100e-9,
+              extra=None, supply_extra=None):
+    stop = lo_delay + 43.5e-9
     time = uneven_time(0, stop, 300000)
     omega = 2 * math.pi * 0.5e9
-    value = np.where(time < 115e-9, before, after) + np.where(time > 129e-9, leakage * np.cos(omega * time + 1.0), 0)
+    value = np.where(time < 119e-9, before, after) + np.where(time > 133e-9, leakage * np.cos(omega * time + 1.0), 0)
     value = value + np.where(time > rf_delay, signal * np.cos(omega * time - 0.3), 0)
     supply = np.where(time > rf_delay - 0.5e-9, -9.5e-3, -6e-3)
+    if extra:
+        value = value + extra(time)
+    if supply_extra:
+        supply = supply + supply_extra(time)
     _, clock, done = clock_and_done(done_at, stop + 0.5e-9)
     grid = np.arange(0, stop + 0.5e-9, 1e-12)
     write_wrdata(folder / "whole.txt", time, value, supply, np.interp(time, grid, clock), np.interp(time, grid, done))
-    busy, decision = busy_and_decision(grid, [108.9e-9, 111.3e-9])
+    busy, decision = busy_and_decision(grid, [112.9e-9, 115.3e-9], busy_at=108.1e-9)
     write_wrdata(folder / "decision.txt", time, np.interp(time, grid, busy), np.interp(time, grid, decision))
     (folder / "stimulus.txt").write_text(f"arf 0.00892308\nvdd_logic 1.2\nlo_delay {lo_delay}\nrf_delay {rf_delay}\n")
     return post.whole(folder)
@@ -258,16 +263,16 @@ def test_whole_bench_leakage_is_taken_away_not_added(tmp_path):
 
 
 def test_whole_bench_fails_when_done_is_late(tmp_path):
-    assert whole_run(tmp_path, 0.0, 0.0178, 0.0, 0.0, done_at=128.4e-9)["cal_cycles"] == 13
-    with pytest.raises(MeasureError, match="done rose at 130"):
-        whole_run(tmp_path, 0.0, 0.0178, 0.0, 0.0, done_at=130.08e-9)
+    assert whole_run(tmp_path, 0.0, 0.0178, 0.0, 0.0, done_at=132.4e-9)["cal_cycles"] == 13
+    with pytest.raises(MeasureError, match="done rose at 134"):
+        whole_run(tmp_path, 0.0, 0.0178, 0.0, 0.0, done_at=134.08e-9)
 
 
 def test_whole_bench_fails_when_rf_starts_outside_its_gap(tmp_path):
     with pytest.raises(MeasureError, match="RF came on"):
-        whole_run(tmp_path, 0.0, 0.0178, 0.0, 0.0, rf_delay=130e-9)
+        whole_run(tmp_path, 0.0, 0.0178, 0.0, 0.0, rf_delay=136e-9)
     with pytest.raises(MeasureError, match="RF came on"):
-        whole_run(tmp_path, 0.0, 0.0178, 0.0, 0.0, rf_delay=132e-9)
+        whole_run(tmp_path, 0.0, 0.0178, 0.0, 0.0, rf_delay=138e-9)
 
 
 def test_whole_bench_fails_when_done_never_rises(tmp_path):
@@ -278,9 +283,9 @@ def test_whole_bench_fails_when_done_never_rises(tmp_path):
 def test_whole_bench_fails_when_the_run_stops_before_the_gain_window(tmp_path):
     whole_run(tmp_path, 0.0, 0.0178, 0.0, 0.0)
     data = np.loadtxt(tmp_path / "whole.txt")
-    np.savetxt(tmp_path / "whole.txt", data[data[:, 0] < 135e-9])
+    np.savetxt(tmp_path / "whole.txt", data[data[:, 0] < 141e-9])
     logic = np.loadtxt(tmp_path / "decision.txt")
-    np.savetxt(tmp_path / "decision.txt", logic[logic[:, 0] < 135e-9])
+    np.savetxt(tmp_path / "decision.txt", logic[logic[:, 0] < 141e-9])
     with pytest.raises(MeasureError, match="outside"):
         post.whole(tmp_path)
 
@@ -294,13 +299,13 @@ def test_whole_bench_needs_the_rf_start_time(tmp_path):
 
 def test_whole_bench_needs_the_lo_start_time(tmp_path):
     whole_run(tmp_path, 0.0, 0.0178, 0.0, 0.0)
-    (tmp_path / "stimulus.txt").write_text("arf 0.00892308\nvdd_logic 1.2\nrf_delay 1.315e-07\n")
+    (tmp_path / "stimulus.txt").write_text("arf 0.00892308\nvdd_logic 1.2\nrf_delay 1.375e-07\n")
     with pytest.raises(MeasureError, match="LO start"):
         post.whole(tmp_path)
 
 
 def test_whole_bench_windows_follow_the_lo_start(tmp_path):
-    late = whole_run(tmp_path, 0.0, 0.0178, -0.041, 0.007, rf_delay=133.5e-9, lo_delay=102e-9)
+    late = whole_run(tmp_path, 0.0, 0.0178, -0.041, 0.007, rf_delay=139.5e-9, lo_delay=102e-9)
     assert late["cal_cycles"] == 12
     assert late["offset_before_mv"] == pytest.approx(41, abs=0.05)
     assert late["offset_after_mv"] == pytest.approx(7, abs=0.05)
@@ -315,13 +320,234 @@ def test_stimulus_file_must_be_readable(tmp_path):
         post.stimulus(tmp_path, "stimulus.txt")
 
 
+# SETTLING
+# Each figure is read over two halves of its window, and a ramp of the given total over the window
+# moves the second half from the first by half of it.
+
+def ramp(time, start, stop):
+    return np.clip((time - start) / (stop - start), 0, 1)
+
+
+def test_settled_value_over_the_whole_window():
+    time = uneven_time(0, 4e-9, 4000)
+    value = np.full_like(time, 0.25)
+    assert measure.settled("level", lambda a, b: measure.mean(time, value, a, b), 0, 4e-9, 0.01) == pytest.approx(0.25)
+
+
+@pytest.mark.parametrize("total", [0.05, -0.05])
+def test_drifting_value_fails_in_either_direction(total):
+    time = uneven_time(0, 4e-9, 4000)
+    value = 0.25 + total * ramp(time, 0, 4e-9)
+    with pytest.raises(MeasureError, match="level has not settled"):
+        measure.settled("level", lambda a, b: measure.mean(time, value, a, b), 0, 4e-9, 0.02)
+
+
+def test_drift_under_the_tolerance_passes():
+    time = uneven_time(0, 4e-9, 4000)
+    value = 0.25 + 0.03 * ramp(time, 0, 4e-9)
+    assert measure.settled("level", lambda a, b: measure.mean(time, value, a, b), 0, 4e-9, 0.02) == pytest.approx(0.265, abs=1e-4)
+
+
+def test_nan_halves_fail():
+    with pytest.raises(MeasureError, match="not settled"):
+        measure.settled("level", lambda a, b: math.nan, 0, 4e-9, 1.0)
+
+
+# CONVERSION RUNS
+# The LO and RF start at 160 ns and the figures are read from 163 to 167 ns.
+
+def write_conversion(folder, data_file, stimulus_file, amplitude, lo_delay=160e-9, gain_drift=0.0,
+                     rf_drift=0.0, buffer_drift=0.0, tail_drift=0.0):
+    time = uneven_time(lo_delay - 1e-9, lo_delay + 7e-9, 120000)
+    growth = ramp(time, lo_delay + 3e-9, lo_delay + 7e-9)
+    intermediate = 2 * math.pi * 0.5e9 * time
+    signal = amplitude * (1 + gain_drift * growth) * np.cos(intermediate)
+    rf_base = 0.02 * (1 + rf_drift * growth) * np.cos(2 * math.pi * 122.5e9 * time)
+    buffer_in = 0.05 * (1 + buffer_drift * growth) * np.sin(intermediate)
+    tail = 3e-3 * (1 + tail_drift * growth)
+    write_wrdata(folder / data_file, time, signal, rf_base, buffer_in, tail)
+    (folder / stimulus_file).write_text(f"arf 0.00892308\nlo_delay {lo_delay}\n")
+
+
+def mixer_run(folder, **drifts):
+    write_conversion(folder, "mixer.txt", "mixer_stimulus.txt", 0.0178, **drifts)
+    return post.mixer(folder)
+
+
+def test_mixer_figures_of_a_settled_run(tmp_path):
+    figures = mixer_run(tmp_path)
+    assert figures["gain_db"] == pytest.approx(20 * math.log10(0.0178 / 0.00892308), abs=0.01)
+    assert figures["rf_base_mv"] == pytest.approx(20, rel=0.01)
+    assert figures["buffer_in_mv"] == pytest.approx(50, rel=0.01)
+    assert figures["tail_ma"] == pytest.approx(3, rel=1e-6)
+
+
+def test_mixer_window_follows_the_lo_start(tmp_path):
+    write_conversion(tmp_path, "mixer.txt", "mixer_stimulus.txt", 0.0178, lo_delay=100e-9)
+    assert post.mixer(tmp_path)["gain_db"] == pytest.approx(20 * math.log10(0.0178 / 0.00892308), abs=0.01)
+
+
+@pytest.mark.parametrize("drift, figure", [
+    ("gain_drift", "gain_db"), ("rf_drift", "rf_base_mv"), ("buffer_drift", "buffer_in_mv"), ("tail_drift", "tail_ma")])
+@pytest.mark.parametrize("sign", [1, -1])
+def test_mixer_figure_that_drifts_fails(tmp_path, drift, figure, sign):
+    total = 0.02 if drift != "tail_drift" else 0.004
+    with pytest.raises(MeasureError, match=f"{figure} has not settled"):
+        mixer_run(tmp_path, **{drift: sign * total})
+
+
+def test_mixer_drift_under_the_tolerance_passes(tmp_path):
+    figures = mixer_run(tmp_path, gain_drift=0.008, tail_drift=0.001)
+    assert figures["gain_db"] == pytest.approx(20 * math.log10(1.004 * 0.0178 / 0.00892308), abs=0.01)
+
+
+def test_mixer_needs_the_lo_start(tmp_path):
+    mixer_run(tmp_path)
+    (tmp_path / "mixer_stimulus.txt").write_text("arf 0.00892308\n")
+    with pytest.raises(MeasureError, match="LO start"):
+        post.mixer(tmp_path)
+
+
+@pytest.mark.parametrize("drifting", ["small", "large"])
+def test_compression_fails_when_either_run_drifts(tmp_path, drifting):
+    for run, amplitude in (("small", 0.0178), ("large", 0.0178 * 3.5)):
+        write_conversion(tmp_path, f"{run}.txt", f"{run}_stimulus.txt", amplitude,
+                         gain_drift=-0.02 if run == drifting else 0.0)
+    with pytest.raises(MeasureError, match="gain_db has not settled"):
+        post.compression(tmp_path)
+
+
+@pytest.mark.parametrize("drifting", ["full", "half"])
+def test_lo_drive_fails_when_either_run_drifts(tmp_path, drifting):
+    for run in ("full", "half"):
+        write_conversion(tmp_path, f"{run}.txt", f"{run}_stimulus.txt", 0.0178, gain_drift=0.02 if run == drifting else 0.0)
+    with pytest.raises(MeasureError, match="gain_db has not settled"):
+        post.lo_drive(tmp_path)
+
+
+# DAC BENCH
+# Code 32 reads +12.3 mV, code 0 -47 mV and code 63 +71 mV, each in a run of its own with an optional
+# ramp over the window from 163 to 165 ns.
+
+def dac_run(folder, drifts=None, lo_delay=160e-9):
+    drifts = drifts or {}
+    levels = {"offset_reset_mv": 0.0123, "code0_mv": -0.047, "code63_mv": 0.071}
+    for name, data_file in post.DAC_RUNS.items():
+        time = uneven_time(lo_delay - 1e-9, lo_delay + 5e-9, 20000)
+        value = levels[name] + drifts.get(name, 0.0) * ramp(time, lo_delay + 3e-9, lo_delay + 5e-9)
+        tail = np.full_like(time, 3.1e-3 if name == "code63_mv" else 3.0e-3)
+        write_wrdata(folder / data_file, time, value, tail)
+    (folder / "dac_stimulus.txt").write_text(f"lo_delay {lo_delay}\n")
+    return post.dac(folder)
+
+
+def test_dac_figures_are_signed_where_asked(tmp_path):
+    figures = dac_run(tmp_path)
+    assert figures["offset_reset_mv"] == pytest.approx(12.3, abs=1e-3)
+    assert figures["code0_mv"] == pytest.approx(-47, abs=1e-3)
+    assert figures["code63_mv"] == pytest.approx(71, abs=1e-3)
+    assert figures["span_down_mv"] == pytest.approx(59.3, abs=1e-3)
+    assert figures["span_up_mv"] == pytest.approx(58.7, abs=1e-3)
+    assert figures["lsb_mv"] == pytest.approx(118 / 63, abs=1e-4)
+    assert figures["tail_ma"] == pytest.approx(3.1, abs=1e-6)
+
+
+@pytest.mark.parametrize("window", ["offset_reset_mv", "code0_mv", "code63_mv"])
+@pytest.mark.parametrize("total", [4e-4, -4e-4])
+def test_dac_window_that_drifts_fails(tmp_path, window, total):
+    with pytest.raises(MeasureError, match=f"{window} has not settled"):
+        dac_run(tmp_path, {window: total})
+
+
+def test_dac_drift_under_the_tolerance_passes(tmp_path):
+    assert dac_run(tmp_path, {"code0_mv": 1e-4})["code0_mv"] == pytest.approx(-46.95, abs=1e-3)
+
+
+def test_dac_needs_every_code(tmp_path):
+    dac_run(tmp_path)
+    (tmp_path / "dac_63.txt").unlink()
+    with pytest.raises(MeasureError, match="missing"):
+        post.dac(tmp_path)
+
+
+# HEADROOM BENCH
+
+def headroom_run(folder, **changes):
+    halves = {"vce_min_first": 0.5123, "vce_min_second": 0.5127, "vce_max_first": 1.3012, "vce_max_second": 1.3008,
+              "tail_first": 3.2e-3, "tail_second": 3.201e-3}
+    halves.update(changes)
+    (folder / "headroom.txt").write_text("".join(f"{name} {value:.6e}\n" for name, value in halves.items()))
+    return post.headroom(folder)
+
+
+def test_headroom_takes_the_least_and_greatest_over_both_halves(tmp_path):
+    figures = headroom_run(tmp_path)
+    assert figures["vce_min_v"] == pytest.approx(0.5123, abs=1e-6)
+    assert figures["vce_max_v"] == pytest.approx(1.3012, abs=1e-6)
+    assert figures["tail_ma"] == pytest.approx(3.2005, abs=1e-6)
+    swapped = headroom_run(tmp_path, vce_min_first=0.5127, vce_min_second=0.5123, vce_max_first=1.3008, vce_max_second=1.3012)
+    assert (swapped["vce_min_v"], swapped["vce_max_v"]) == pytest.approx((0.5123, 1.3012), abs=1e-6)
+
+
+@pytest.mark.parametrize("first, second, figure", [
+    ("vce_min_first", 0.5145, "vce_min_v"), ("vce_min_second", 0.5101, "vce_min_v"),
+    ("vce_max_first", 1.2990, "vce_max_v"), ("vce_max_second", 1.3030, "vce_max_v"),
+    ("tail_first", 3.195e-3, "tail_ma"), ("tail_second", 3.205e-3, "tail_ma")])
+def test_headroom_half_that_disagrees_fails(tmp_path, first, second, figure):
+    with pytest.raises(MeasureError, match=f"{figure} has not settled"):
+        headroom_run(tmp_path, **{first: second})
+
+
+def test_headroom_needs_both_halves(tmp_path):
+    headroom_run(tmp_path)
+    text = (tmp_path / "headroom.txt").read_text().replace("vce_max_second", "vce_max_later")
+    (tmp_path / "headroom.txt").write_text(text)
+    with pytest.raises(MeasureError, match="vce_max_second"):
+        post.headroom(tmp_path)
+
+
+# WHOLE BENCH SETTLING
+# With the LO at 100 ns the offset before trim is read from 103 to 107 ns, the trimmed offset and
+# the leakage from 133.5 to 137.5 ns, and the gain and supply current from 139.5 to 143.5 ns.
+
+@pytest.mark.parametrize("sign", [1, -1])
+@pytest.mark.parametrize("figure, start", [("offset_before_mv", 103e-9), ("offset_after_mv", 133.5e-9)])
+def test_whole_offset_that_drifts_fails(tmp_path, figure, start, sign):
+    def drift(time):
+        return sign * 4e-4 * ramp(time, start, start + 4e-9) * (time < start + 4e-9)
+    with pytest.raises(MeasureError, match=f"{figure} has not settled"):
+        whole_run(tmp_path, 0.0, 0.0178, -0.041, 0.007, extra=drift)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_whole_leakage_that_drifts_fails(tmp_path, sign):
+    def drift(time):
+        inside = (time > 133.5e-9) & (time < 137.5e-9)
+        return inside * sign * 0.2 * ramp(time, 133.5e-9, 137.5e-9) * 0.003 * np.cos(2 * math.pi * 0.5e9 * time + 1.0)
+    with pytest.raises(MeasureError, match="leakage_mv has not settled"):
+        whole_run(tmp_path, 0.003, 0.0178, -0.041, 0.007, extra=drift)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_whole_gain_that_drifts_fails(tmp_path, sign):
+    def drift(time):
+        return sign * 0.02 * ramp(time, 139.5e-9, 143.5e-9) * 0.0178 * np.cos(2 * math.pi * 0.5e9 * time - 0.3)
+    with pytest.raises(MeasureError, match="gain_db has not settled"):
+        whole_run(tmp_path, 0.0, 0.0178, -0.041, 0.007, extra=drift)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_whole_supply_that_drifts_fails(tmp_path, sign):
+    def drift(time):
+        return sign * 2e-4 * ramp(time, 139.5e-9, 143.5e-9)
+    with pytest.raises(MeasureError, match="idd_ma has not settled"):
+        whole_run(tmp_path, 0.0, 0.0178, -0.041, 0.007, supply_extra=drift)
+
+
 # NOISE FIGURE
 
 def noise_run(folder, densities):
-    time = uneven_time(0, 78e-9, 200000)
-    amplitude = 0.00892308 * 10 ** (9.0 / 20)
-    write_wrdata(folder / "mixer.txt", time, amplitude * np.cos(2 * math.pi * 0.5e9 * time), np.zeros_like(time), np.zeros_like(time))
-    (folder / "stimulus.txt").write_text("arf 0.00892308\n")
+    write_conversion(folder, "mixer.txt", "stimulus.txt", 0.00892308 * 10 ** (9.0 / 20))
     (folder / "noise.txt").write_text("".join(f"density {value}\n" for value in densities))
     return post.noise(folder)
 
@@ -339,6 +565,13 @@ def test_noise_states_are_averaged_in_power(tmp_path):
     uneven = noise_run(tmp_path, [1e-8, 3e-8, 1e-8, 3e-8])["output_nv"]
     assert even == pytest.approx(20.0, rel=1e-6)
     assert uneven == pytest.approx(math.sqrt(5) * 10, rel=1e-6)
+
+
+def test_noise_gain_that_drifts_fails(tmp_path):
+    write_conversion(tmp_path, "mixer.txt", "stimulus.txt", 0.0178, gain_drift=0.02)
+    (tmp_path / "noise.txt").write_text("density 2e-8\n" * 4)
+    with pytest.raises(MeasureError, match="gain_db has not settled"):
+        post.noise(tmp_path)
 
 
 def test_noise_needs_four_states(tmp_path):
