@@ -10,6 +10,7 @@ Slarim trim DAC reach at the IF output, codes 32, 0 and 63
 * 0.1 mV/ns 2 to 4 ns after a step of code 32 to 0. Each code is therefore held from power-up in a run
 * of its own, which costs fewer time points than waiting out the creep with the LO running.
 .control
+* A reset drops the saved device currents, so the save is repeated before each run.
 save v(ifp) v(ifn) @q.xdut.xcore.xq11.qnpn13g2[ic] @q.xdut.xcore.xq12.qnpn13g2[ic]
 let tran_stop = lo_delay + 5e-9
 tran 0.5p $&tran_stop 0 20p uic
@@ -18,6 +19,7 @@ wrdata dac_32.txt v(ifp)-v(ifn) tail
 
 alterparam code5=0
 reset
+save v(ifp) v(ifn) @q.xdut.xcore.xq11.qnpn13g2[ic] @q.xdut.xcore.xq12.qnpn13g2[ic]
 tran 0.5p $&tran_stop 0 20p uic
 let tail = @q.xdut.xcore.xq11.qnpn13g2[ic] + @q.xdut.xcore.xq12.qnpn13g2[ic]
 wrdata dac_0.txt v(ifp)-v(ifn) tail
@@ -29,6 +31,7 @@ alterparam code2=1
 alterparam code1=1
 alterparam code0=1
 reset
+save v(ifp) v(ifn) @q.xdut.xcore.xq11.qnpn13g2[ic] @q.xdut.xcore.xq12.qnpn13g2[ic]
 tran 0.5p $&tran_stop 0 20p uic
 let tail = @q.xdut.xcore.xq11.qnpn13g2[ic] + @q.xdut.xcore.xq12.qnpn13g2[ic]
 wrdata dac_63.txt v(ifp)-v(ifn) tail
