@@ -16,12 +16,15 @@ RF_HZ = 122.5e9
 # SETTLING
 # Every figure is read over a window whose two halves must agree, each half holding whole periods of
 # what rides on the figure (the IF, or the 500 MHz clock in the whole bench). The gain tolerance is
-# under the least margin of the gain rows, and five times the spread of settled windows. Means of the
-# IF output are held to 0.1 mV, under 3 % of a trim LSB. The tail tolerance of 3 uA is 0.1 % of its
-# current, about 0.02 dB of gain.
+# under the least margin of the gain rows, and five times the spread of settled windows. The tail
+# tolerance of 3 uA is 0.1 % of its current, about 0.02 dB of gain. A trimmed offset is held to
+# 0.1 mV, under 3 % of a trim LSB. An offset before trim is held to 0.5 mV, under 0.5 % of the trim
+# reach, because a draw with 100 mV of LO self-mixing offset still creeps by about 0.1 mV/ns
+# 3 to 7 ns after the LO starts.
 GAIN_TOLERANCE_DB = 0.05
-OFFSET_TOLERANCE_MV = 0.1
 TAIL_TOLERANCE_MA = 0.003
+TRIMMED_TOLERANCE_MV = 0.1
+UNTRIMMED_TOLERANCE_MV = 0.5
 VCE_TOLERANCE_V = 1e-3     # a quarter of the hot headroom row's margin
 SUPPLY_TOLERANCE_MA = 0.05  # a quarter percent of the supply current row
 
@@ -141,7 +144,7 @@ def dac(folder):
         runs[name] = measure.read_wrdata(folder / data_file, ["if", "tail"])
         time, output = runs[name]["time"], runs[name]["if"]
         figures[name] = measure.settled(name, lambda begin, end: 1e3 * measure.mean(time, output, begin, end), *window,
-                                        OFFSET_TOLERANCE_MV)
+                                        UNTRIMMED_TOLERANCE_MV)
     top_run = runs["code63_mv"]
     middle, bottom, top = figures["offset_reset_mv"], figures["code0_mv"], figures["code63_mv"]
     figures.update({
@@ -305,9 +308,9 @@ def whole(folder):
         return -1e3 * measure.mean(time, data["supply"], start, stop)
 
     return {
-        "offset_before_mv": abs(measure.settled("offset_before_mv", offset_mv, *before, OFFSET_TOLERANCE_MV)),
-        "offset_after_mv": abs(measure.settled("offset_after_mv", offset_mv, *trimmed, OFFSET_TOLERANCE_MV)),
-        "leakage_mv": measure.settled("leakage_mv", leakage_mv, *trimmed, OFFSET_TOLERANCE_MV),
+        "offset_before_mv": abs(measure.settled("offset_before_mv", offset_mv, *before, UNTRIMMED_TOLERANCE_MV)),
+        "offset_after_mv": abs(measure.settled("offset_after_mv", offset_mv, *trimmed, TRIMMED_TOLERANCE_MV)),
+        "leakage_mv": measure.settled("leakage_mv", leakage_mv, *trimmed, TRIMMED_TOLERANCE_MV),
         "gain_db": measure.settled("gain_db", gain_db, *gain, GAIN_TOLERANCE_DB),
         "idd_ma": measure.settled("idd_ma", supply_ma, *gain, SUPPLY_TOLERANCE_MA),
         "cal_cycles": cycles_to_done(time, data["clock"], finished, threshold, release),

@@ -453,14 +453,14 @@ def test_dac_figures_are_signed_where_asked(tmp_path):
 
 
 @pytest.mark.parametrize("window", ["offset_reset_mv", "code0_mv", "code63_mv"])
-@pytest.mark.parametrize("total", [4e-4, -4e-4])
+@pytest.mark.parametrize("total", [2e-3, -2e-3])
 def test_dac_window_that_drifts_fails(tmp_path, window, total):
     with pytest.raises(MeasureError, match=f"{window} has not settled"):
         dac_run(tmp_path, {window: total})
 
 
 def test_dac_drift_under_the_tolerance_passes(tmp_path):
-    assert dac_run(tmp_path, {"code0_mv": 1e-4})["code0_mv"] == pytest.approx(-46.95, abs=1e-3)
+    assert dac_run(tmp_path, {"code0_mv": 6e-4})["code0_mv"] == pytest.approx(-46.7, abs=1e-3)
 
 
 def test_dac_needs_every_code(tmp_path):
@@ -511,12 +511,18 @@ def test_headroom_needs_both_halves(tmp_path):
 # the leakage from 133.5 to 137.5 ns, and the gain and supply current from 139.5 to 143.5 ns.
 
 @pytest.mark.parametrize("sign", [1, -1])
-@pytest.mark.parametrize("figure, start", [("offset_before_mv", 103e-9), ("offset_after_mv", 133.5e-9)])
-def test_whole_offset_that_drifts_fails(tmp_path, figure, start, sign):
+@pytest.mark.parametrize("figure, start, total", [("offset_before_mv", 103e-9, 2e-3), ("offset_after_mv", 133.5e-9, 4e-4)])
+def test_whole_offset_that_drifts_fails(tmp_path, figure, start, total, sign):
     def drift(time):
-        return sign * 4e-4 * ramp(time, start, start + 4e-9) * (time < start + 4e-9)
+        return sign * total * ramp(time, start, start + 4e-9) * (time < start + 4e-9)
     with pytest.raises(MeasureError, match=f"{figure} has not settled"):
         whole_run(tmp_path, 0.0, 0.0178, -0.041, 0.007, extra=drift)
+
+
+def test_whole_offset_before_trim_may_creep_less_than_after(tmp_path):
+    def drift(time):
+        return 6e-4 * ramp(time, 103e-9, 107e-9) * (time < 107e-9)
+    assert whole_run(tmp_path, 0.0, 0.0178, -0.041, 0.007, extra=drift)["offset_before_mv"] == pytest.approx(40.7, abs=0.05)
 
 
 @pytest.mark.parametrize("sign", [1, -1])
