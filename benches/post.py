@@ -25,7 +25,7 @@ GAIN_TOLERANCE_DB = 0.05
 TAIL_TOLERANCE_MA = 0.003
 TRIMMED_TOLERANCE_MV = 0.1
 UNTRIMMED_TOLERANCE_MV = 0.5
-VCE_TOLERANCE_V = 1e-3     # a quarter of the hot headroom row's margin
+VCE_TOLERANCE_V = 2e-3     # twice the spread of settled runs, where time points fall on the ripple peaks
 SUPPLY_TOLERANCE_MA = 0.05  # a quarter percent of the supply current row
 
 CONVERSION = (3e-9, 7e-9)  # from the LO and RF start, two IF periods

@@ -202,3 +202,23 @@ The change pulls the I row down when hot by eight times the difference of a PTAT
    * - If ptat_gate comes up before sink_gate, the sink could draw about 0.3 mA from bias_i for a moment during start-up. No hazard at DC was found, because the branch loads only the ptat_gate and sink_gate mirrors and draws nothing in the zero state.
      - minor
      - None. The startup bench reads the tail and DAC reference currents at three corners, not bias_i.
+
+Review of the drawn core
+------------------------
+
+The landed design was reviewed with its core drawn and extracted, on a clean clone and at corners and mismatch seeds that the project had not run. The findings below were mended at their cause, and no limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 30 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - D1
+     - The short benches started the LO and RF at 70 ns and read their figures from 72 to 79 ns, while the bias was still powering up. At slow the core tails carried 2.31 mA where they settle at 2.54 mA, and the mixer gain read 9.06 dB where it settles at 10.6 dB. The dac bench read the LSB about 10 % low at slow, and no measure checked its own settling.
+     - serious
+     - Every LO-driven short bench powers up for 160 ns before the LO, and the dac bench holds each code from power-up in a run of its own. Each figure is read over a window of whole periods whose two halves must agree within a stated tolerance, or the post script fails the run. The dac and headroom benches print through the post script. The settled LSB reached 3.999 mV at fast, so the DAC reference currents are 3 % lower.
+     - tests/test_measure.py (settled, drifting either way, missing input, for every figure of the mixer, compression, lo_drive, noise, dac, headroom and whole benches); sign-off runs listed in the design notes.

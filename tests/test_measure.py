@@ -490,8 +490,8 @@ def test_headroom_takes_the_least_and_greatest_over_both_halves(tmp_path):
 
 
 @pytest.mark.parametrize("first, second, figure", [
-    ("vce_min_first", 0.5145, "vce_min_v"), ("vce_min_second", 0.5101, "vce_min_v"),
-    ("vce_max_first", 1.2990, "vce_max_v"), ("vce_max_second", 1.3030, "vce_max_v"),
+    ("vce_min_first", 0.5150, "vce_min_v"), ("vce_min_second", 0.5100, "vce_min_v"),
+    ("vce_max_first", 1.2980, "vce_max_v"), ("vce_max_second", 1.3040, "vce_max_v"),
     ("tail_first", 3.195e-3, "tail_ma"), ("tail_second", 3.205e-3, "tail_ma")])
 def test_headroom_half_that_disagrees_fails(tmp_path, first, second, figure):
     with pytest.raises(MeasureError, match=f"{figure} has not settled"):
