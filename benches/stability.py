@@ -48,6 +48,13 @@ PROBE_SAVE = "@q.xtail1.qnpn13g2[ic] @q.xtail2.qnpn13g2[ic]"
 PROBE_TAIL = "@q.xtail1.qnpn13g2[ic] + @q.xtail2.qnpn13g2[ic]"
 
 
+# Log lines of an analysis that did not finish. A singular matrix is only a warning when gmin or
+# source stepping then completes, so it is judged by what follows it.
+FAILURES = ("source stepping failed", "simulation(s) aborted", "iteration limit reached",
+            "Timestep too small", "Transient op failed", "Error")
+RECOVERED = ("gmin stepping completed", "source stepping completed")
+
+
 class StabilityError(Exception):
     pass
 
@@ -234,16 +241,40 @@ def simulate(folder, deck_text):
     spiceinit(folder)
     (folder / "run.sp").write_text(deck_text)
     environment = os.environ | {"SPICE_USERINIT_DIR": str(folder), "PDK": "ihp-sg13g2"}
-    with open(folder / "run.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment, stdout=log, stderr=subprocess.STDOUT)
+    # The messages go to their own file, because ngspice writes them into the middle of printed lines.
+    with open(folder / "run.log", "w") as log, open(folder / "messages.log", "w") as messages:
+        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment, stdout=log, stderr=messages)
     text = (folder / "run.log").read_text(errors="replace")
     if result.returncode != 0:
         raise StabilityError(f"ngspice failed in {folder} with exit code {result.returncode}")
-    for marker in ("Error", "error:", "singular matrix", "Timestep too small"):
-        if marker in text:
-            raise StabilityError(f"ngspice reported '{marker}' in {folder / 'run.log'}")
+    check_log(text, folder / "run.log")
+    check_log((folder / "messages.log").read_text(errors="replace"), folder / "messages.log")
+    return read_runs(folder), text
+
+
+def check_log(text, name="the log"):
+    """Fails on an analysis that did not converge or finish, and on a singular matrix that no stepping got past."""
+    lines = text.splitlines()
+    for number, line in enumerate(lines, 1):
+        for marker in FAILURES:
+            if marker in line:
+                raise StabilityError(f"ngspice reported '{line.strip()}' at line {number} of {name}")
+    for number, line in enumerate(lines, 1):
+        if "singular matrix" in line.lower():
+            rest = "\n".join(lines[number:]).lower()
+            if not any(marker in rest for marker in RECOVERED):
+                raise StabilityError(f"the singular matrix at line {number} of {name} was not followed by a completed gmin or source stepping")
+
+
+def read_runs(folder):
+    """The voltage and current injections' .ac runs, each of which must be there in full."""
     names = ["drive", "sense", "probe"]
-    return measure.read_complex(folder / "voltage.txt", names), measure.read_complex(folder / "current.txt", names), text
+    return measure.read_complex(folder / "voltage.txt", names), measure.read_complex(folder / "current.txt", names)
+
+
+def check_started(tail_ma, net):
+    if tail_ma is None or not math.isfinite(tail_ma) or tail_ma < LEAST_TAIL_MA:
+        raise StabilityError(f"with the loop at {net} open the tail current is {tail_ma} mA, so the bias did not start")
 
 
 def printed(text, name):
@@ -259,7 +290,7 @@ def measure_loop(folder, header, netlist_text, net, fixture=FIXTURE, save=PROBE_
     opened = open_loop(netlist_text, CELL, net)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "cells.spice").write_text(opened)
-    voltage, current, log = simulate(folder, deck(header, folder / "cells.spice", fixture, save, tail))
+    (voltage, current), log = simulate(folder, deck(header, folder / "cells.spice", fixture, save, tail))
     if np.any(voltage["frequency"] != current["frequency"]):
         raise StabilityError(f"the two runs in {folder} hold different frequencies")
     static = loop_gain(*({name: np.array([printed(log, f"{run}_{name}")]) for name in ("drive", "sense", "probe")}
@@ -286,19 +317,26 @@ def main(arguments):
         text = netlist.read_text()
         for net in arguments:
             open_loop(text, CELL, net)
-
-        margins = []
-        for net in arguments:
-            margin, crossover, static, tail_ma = measure_loop(folder / net, header, text, net)
-            if tail_ma < LEAST_TAIL_MA:
-                raise StabilityError(f"with the loop at {net} open the tail current is {tail_ma:.3g} mA, so the bias did not start")
-            print(f"{net}_margin_deg = {margin:.4g}")
-            print(f"{net}_crossover_mhz = {crossover / 1e6:.4g}")
-            print(f"{net}_static_gain_db = {20 * math.log10(static):.4g}")
-            print(f"{net}_tail_ma = {tail_ma:.4g}")
-            margins.append(margin)
-    except (StabilityError, measure.MeasureError) as error:
+    except StabilityError as error:
         sys.exit(f"stability.py: {error}")
+
+    # Each loop runs even when another one failed, so that a failure leaves the other's figures.
+    margins = []
+    failures = []
+    for net in arguments:
+        try:
+            margin, crossover, static, tail_ma = measure_loop(folder / net, header, text, net)
+            check_started(tail_ma, net)
+        except (StabilityError, measure.MeasureError) as error:
+            failures.append(f"{net}: {error}")
+            continue
+        print(f"{net}_margin_deg = {margin:.4g}")
+        print(f"{net}_crossover_mhz = {crossover / 1e6:.4g}")
+        print(f"{net}_static_gain_db = {20 * math.log10(static):.4g}")
+        print(f"{net}_tail_ma = {tail_ma:.4g}")
+        margins.append(margin)
+    if failures:
+        sys.exit("stability.py: " + "; ".join(failures))
     print(f"phase_margin_deg = {min(margins):.4g}")
 
 

@@ -51,6 +51,9 @@ c_ptat_gate ptat_gate gnd 5f ; wire estimate
 * resistor, so both run at the same density and the tails copy its PTAT current at any HBT corner.
 * An npn cascode from bias_rf holds its collector where the RF emitters hold the tail collectors,
 * so that its self-heating matches theirs.
+* The loop capacitor returns to bias_rf rather than ground. bias_rf rises some 15 ns before the PTAT
+* mirror feeds tail_drive, and a grounded capacitor held the cascode's collector 1 V under its base,
+* which stalled its self-heating model at slow on some mismatch draws.
 xr_tail_source vcc tail_source gnd rppd w=4u l=2.62u ; 0.15 V at 800 uA
 xm_tail_source tail_drive ptat_gate tail_source vcc sg13_hv_pmos w=200u l=1u ng=8 as=45.5p ad=38p ps=253.52u pd=203.04u ; 800 uA, 31.4 times the PTAT diode
 xr_tail_shift tail_drive tail_cascode gnd rppd w=2u l=3.08u ; 0.42 kohm, 0.34 V keeps the cascode under 1.5 V at -20 C
@@ -59,7 +62,7 @@ xq_tail tail_collector tail tail_emitter gnd npn13G2 Nx=1 ; tail reference at 80
 xr_tail tail_emitter gnd gnd rppd w=5u l=1.1u ; 70 ohm, twice the 35 ohm tail resistors
 xm_tail_helper vcc tail_drive tail gnd sg13_hv_nmos w=20u l=1u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u ; follower for the tail bases
 xr_tail_bleed tail gnd gnd rppd w=0.5u l=39.11u ; 20 kohm, 50 uA keeps the follower fast
-xc_tail_drive tail_drive gnd cap_cmim w=25.8u l=25.8u ; 1 pF, dominant pole of the tail loop
+xc_tail_drive tail_drive bias_rf cap_cmim w=25.8u l=25.8u ; 1 pF, dominant pole of the tail loop, lifts tail_drive with bias_rf
 
 * RF REPLICA
 * An NMOS follower needs about 1.3 V of gate drive here at -20 C because of body effect, which

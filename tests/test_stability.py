@@ -247,3 +247,55 @@ def test_command_fails_on_a_missing_net(tmp_path):
     assert result.returncode != 0
     assert "no net replica_drive" in result.stderr
     assert "phase_margin_deg" not in result.stdout
+
+
+# JUDGING A RUN
+
+CASES = ROOT / "tests/cases"
+
+
+def test_recovered_singular_matrix_passes():
+    # the tail loop at fast_slow_passives before the tail loop capacitor moved to bias_rf
+    stability.check_log((CASES / "stability_recovered.log").read_text())
+
+
+def test_failed_gmin_and_source_stepping_fails():
+    with pytest.raises(StabilityError, match="source stepping failed"):
+        stability.check_log((CASES / "stability_failed_stepping.log").read_text())
+
+
+def test_singular_matrix_without_recovery_fails():
+    with pytest.raises(StabilityError, match="not followed by a completed"):
+        stability.check_log((CASES / "stability_unrecovered.log").read_text())
+
+
+@pytest.mark.parametrize("line", ["tran simulation(s) aborted", "doAnalyses: TRAN:  Timestep too small; time = 2.4e-08",
+                                  "Error: no such vector v(loop_drive)"])
+def test_failed_analysis_fails(line):
+    with pytest.raises(StabilityError, match="ngspice reported"):
+        stability.check_log("Circuit: loop gain of bias\n" + line + "\n")
+
+
+def test_missing_output_fails(tmp_path):
+    frequency = np.logspace(3, 11, 5)
+    table = np.column_stack([frequency] + [np.ones(5)] * 8)
+    np.savetxt(tmp_path / "voltage.txt", table)
+    with pytest.raises(stability.measure.MeasureError, match="current.txt is missing"):
+        stability.read_runs(tmp_path)
+    np.savetxt(tmp_path / "current.txt", table[:, :7])
+    with pytest.raises(stability.measure.MeasureError, match="columns"):
+        stability.read_runs(tmp_path)
+
+
+def test_printed_value_cut_by_a_message_fails():
+    text = "current_drive = 2.528e+02\ncurrent_sense = 2.528135868263Note: Starting dynamic gmin stepping\ne+02\n"
+    assert stability.printed(text, "current_drive") == pytest.approx(252.8)
+    with pytest.raises(StabilityError, match="printed no current_sense"):
+        stability.printed(text, "current_sense")
+
+
+def test_unstarted_bias_fails():
+    stability.check_started(3.3, "tail_drive")
+    for tail_ma in (0.02, None, float("nan")):
+        with pytest.raises(StabilityError, match="did not start"):
+            stability.check_started(tail_ma, "tail_drive")
