@@ -16,11 +16,10 @@ RF_HZ = 122.5e9
 # SETTLING
 # Every figure is read over a window whose two halves must agree, each half holding whole periods of
 # what rides on the figure (the IF, or the 500 MHz clock in the whole bench). The gain tolerance is
-# under the least margin of the gain rows, and five times the spread of settled windows. The tail
-# tolerance of 3 uA is 0.1 % of its current, about 0.02 dB of gain. A trimmed offset is held to
-# 0.1 mV, under 3 % of a trim LSB. An offset before trim is held to 0.5 mV, under 0.5 % of the trim
-# reach, because a draw with 100 mV of LO self-mixing offset still creeps by about 0.1 mV/ns
-# 3 to 7 ns after the LO starts.
+# five times the largest difference of settled halves (0.009 dB). The tail tolerance of 3 uA is 0.1 %
+# of its current, about 0.02 dB of gain. A trimmed offset is held to 0.1 mV, under 3 % of a trim LSB.
+# An offset before trim is held to 0.5 mV, under 0.5 % of the trim reach, because a draw with 100 mV
+# of LO self-mixing offset still creeps by about 0.1 mV/ns 3 to 7 ns after the LO starts.
 GAIN_TOLERANCE_DB = 0.05
 TAIL_TOLERANCE_MA = 0.003
 TRIMMED_TOLERANCE_MV = 0.1
@@ -32,7 +31,7 @@ CONVERSION = (3e-9, 7e-9)  # from the LO and RF start, two IF periods
 
 
 def stimulus(folder, name):
-    """The source amplitudes that a deck wrote, as {name: volts}."""
+    """The numbers that a deck wrote, a name and a value a line, as {name: value}."""
     path = folder / name
     if not path.is_file():
         raise MeasureError(f"{path} is missing")

@@ -218,7 +218,7 @@ The landed design was reviewed with its core drawn and extracted, on a clean clo
      - Fix
      - Test or run
    * - D1
-     - The short benches started the LO and RF at 70 ns and read their figures from 72 to 79 ns, while the bias was still powering up. At slow the core tails carried 2.31 mA where they settle at 2.54 mA, and the mixer gain read 9.06 dB where it settles at 10.6 dB. The dac bench read the LSB about 10 % low at slow, and no measure checked its own settling.
+     - The short benches started the LO and RF at 70 ns and read their figures from 72 to 79 ns, while the bias was still powering up with a time constant of about 15 ns. At slow the core tails carried 2.31 mA where they settle at 2.54 mA, and the mixer gain read 9.06 dB where it settles at 10.6 dB. The dac bench read the LSB about 10 % low at slow, and no measure checked its own settling.
      - serious
-     - Every LO-driven short bench powers up for 160 ns before the LO, and the dac bench holds each code from power-up in a run of its own. Each figure is read over a window of whole periods whose two halves must agree within a stated tolerance, or the post script fails the run. The dac and headroom benches print through the post script. The settled LSB reached 3.999 mV at fast, so the DAC reference currents are 3 % lower.
-     - tests/test_measure.py (settled, drifting either way, missing input, for every figure of the mixer, compression, lo_drive, noise, dac, headroom and whole benches); sign-off runs listed in the design notes.
+     - Every LO-driven short bench powers up for 160 ns before the LO, where the tail is within 0.03 % at every corner, and the dac bench holds each code from power-up in a run of its own. Each figure is read over a window of whole periods whose two halves must agree within a stated tolerance, or the post script fails the run, and the dac and headroom benches print through the post script. Settled, the LSB at fast left no margin, so both shares of the DAC reference are 3 % smaller.
+     - Settling tests in tests/test_measure.py for every figure of the mixer, compression, lo_drive, noise, dac, headroom and whole benches (settled, drifting up and down, a missing input). `signoff sim` runs of each bench at the corners and conditions of its rows, and of the whole bench nominal at typical, listed with the settled figures in the design notes.

@@ -28,6 +28,7 @@ These notes keep what we learned while building Slarim on transistors: every des
 - **Buffer pair saturation.** With the pair bases tied to the core loads, the pair fell to 0.37 V collector-emitter at slow, -20 C, 167 mV input and code 0. A 0.28 V level shift (1.4 kohm rppd and a 200 uA sink on each side) fixed it, at the cost of 0.2 mA on each core load.
 - **Buffer gain.** 300/100 ohm with Nx=2 gave 1.88 instead of 2.9, from the device's own emitter resistance and high injection at 1 mA. More emitter area and 95/340 ohm gave 2.42 (7.4 dB), which left the gain at 1.9 dB when hot with the slow HBT. The emitter resistors are now 44 ohm with a PTAT tail, so the device's own emitter resistance scales with rppd and the gain stays a resistor ratio near 4. Compression at typical is 0.15 dB with 40 mV at the buffer input (compression bench, extracted core).
 - **DAC LSB window.** The LSB carries the buffer gain, which drops by about 10% from cold to hot and by 7% from the bcs to the wcs HBT. A DAC reference two thirds flat and one third PTAT holds the LSB at 3.34 to 3.88 mV over the three corners and four crossings, inside 3.23 to 4.0 mV (dac bench, extracted core). A first mix of two thirds PTAT over-corrected (3.11 mV at slow).
+- **DAC LSB, settled.** Read before the bias had settled, the LSB was about 10 % low at slow and 4 % low at fast. Settled and with each code held from power-up, the first reference gave 3.999 mV at fast against the 4.0 mV limit (a review copy of the dac bench powered up for 200 ns). Both shares of the DAC reference are now 3 % smaller (device widths and source resistors), which gives 3.704, 3.606 and 3.917 mV at typical, slow and fast, with a reach of at least 111.8 mV each way (dac bench, `signoff sim signoff/slarim.toml dac --corner typical,slow,fast` at commit 3747818, extracted core). We cut only 3 %, because the reach is the trim's budget against the untrimmed offset. The crossings were not run again after this change.
 - **DAC unit devices.** The 63 repeated unit devices took about a quarter of the whole bench's time. Each bit is now one device of unit fingers. The kit draws threshold and mobility mismatch over the whole gate area and one width and one length error a device, and 150 draws a bit of both forms gave the same current spread within the 6% that 150 draws resolve (0.33 against 0.34% for bit 5, 1.33 against 1.22% for bit 1, scratch operating-point deck). Any change in the device count shifts the kit's draws for every later device, so fixed-seed samples taken after such a change are new draws.
 - **DAC reference settling.** Units of four w=1u l=2u devices put 2.2 pF of gate on dac_ref, which took 215 ns to settle, and 252 devices slowed every transient. Single w=0.25u l=2u units settle in 19 ns and hold their ratio within 1% over corners.
 - **Buffer offset.** One large pair device a side gave 24 mV rms untrimmed, because the kit draws 10% emitter area per instance whatever Nx. Four Nx=1 instances a side give 12 mV rms.
@@ -45,7 +46,7 @@ These notes keep what we learned while building Slarim on transistors: every des
 
 ### Benches and tools
 
-- **Operating point.** The operating point of the whole analog top failed to converge in some runs (tt, 85 C, 3.465 V, and after small changes at 27 C), with NaN from the start. Every transient bench now powers up from 0 V through a 10 ns supply ramp and starts the LO and RF at 70 ns, like the whole bench.
+- **Operating point.** The operating point of the whole analog top failed to converge in some runs (tt, 85 C, 3.465 V, and after small changes at 27 C), with NaN from the start. Every transient bench now powers up from 0 V through a 10 ns supply ramp before the LO and RF start (see the settling of the short benches below).
 - **Event-driven instances halve the time step.** Any XSPICE bridge or d_cosim instance in a deck doubles the accepted time points of the analog solution (985 against 470 on a small RC deck with a 61 GHz source).
 - **Whole bench time steps.** With trtol cut to 1 by the XSPICE devices and gear at reltol 1e-4, the 61 GHz LO forced 0.12 ps steps, 366,000 time points and 1647 s at typical. We set xtrtol=7 and trapezoidal steps, which give 0.36 ps steps and 107,000 points. Trap needs about 40% fewer points than gear at the same tolerance, and its gain converges from below: 8.557 dB at trtol 7 and 8.626 dB at trtol 1, against 8.604 dB for gear at trtol 1 (whole bench at typical, extracted core, first-cut bias, scratch runs). So we stop at trtol 7.
 - **Whole bench windows.** The search always takes 13 cycles, so the windows follow done, 25.1 ns after reset release, instead of the latest allowed done, and the post script fails the run when done rises later. The gain is read over two IF periods from 33.5 ns after the LO start, like the mixer bench, and the run stops 37.5 ns after the LO start. The first version read the gain over one IF period. The post script counts every window from the LO start that the deck writes to its stimulus file.
@@ -58,6 +59,11 @@ These notes keep what we learned while building Slarim on transistors: every des
 - **Start-up step at fast.** With the PTAT bias the startup bench stopped at fast, 0.5 us into the 1 us ramp, with a time step too small on the self-heating of the PTAT unit device, which was just turning on. The bench now limits its step to 0.2 ns and runs at the three corners and the seven crossings (signoff sim, outside CI).
 - **Q phase fault no longer caught.** The planted slip that feeds the Q row with the I phases dropped the first cut's gain under 6 dB, but the PTAT bias gives 12.48 dB at typical, and with the slip the gain is still 12.27 dB. With a 0.3 V LO the quads switch softly, so the product of two quads on the same phase keeps a strong term at twice the LO. The slip stays in the faults folder as a listed miss, and the planted circuit fault is now a DAC reference drawn at the wrong length, which halves the trim reach.
 - **Bias loop gain at fast.** The .ac loop gain of the tail reference loop at fast started at -180 degrees, which looked like positive feedback below 100 kHz. A DC sweep showed that the self-heating npn13G2 at the tail reference gives .ac an output conductance of the wrong sign (-0.2 uS, against +1.45 uS from the sweep). The crossover is unaffected. The stability bench therefore takes each loop's sign and static gain from two operating points, and its margin from the .ac run at crossover.
+- **Short benches read before the bias settled.** The mixer, compression, lo_drive, noise, dac and headroom benches started the LO and RF at 70 ns and read from 72 to 79 ns, while the bias was still powering up with a time constant of about 15 ns at slow. Nothing checked it. With the LO off, the core tail current is 8.1, 13.0 and 5.6 % under its final value at 70 ns at typical, slow and fast (14.1 % at slow and 85 C), 0.18 to 0.46 % at 120 ns, and 0.003 to 0.029 % at 160 ns (scratch deck of the analog top with the LO off, `signoff sim` at the three corners and at slow and 85 C, extracted core). The DAC reference and the IF output at code 0 follow the tail. The short benches now start the LO and RF at 160 ns, where the tail is within 0.03 % at every corner, about 0.005 dB of gain. Each figure is read over a window whose two halves must agree (see the tolerances in the post script), and the post script fails the run when they do not. The dac and headroom benches now print through the post script too. The settled figures are in the table below. The 90 ns more before the LO cost about 4,500 time points a run at 20 ps steps, about a fifth more than before.
+- **Whole bench windows of whole clock periods.** The whole bench read its offset before trim over half a clock period and its trimmed offset and leakage over one, so halves of those windows would each have held part of the 500 MHz clock leakage. Reset is now released 7 ns after the LO start, the offset before trim is read over the two clock periods before that, and the trimmed offset and leakage over two clock periods from 33.5 ns. The RF starts 37.5 ns and the run ends 43.5 ns after the LO start. The LO still starts at 120 ns, where the tail is within 0.5 % at every corner and the tail_settled row holds the drift.
+- **Creep after a DAC code step.** A first settled dac bench changed the code 5 and 9 ns after the LO start and failed its own check: 2 to 4 ns after the step from code 32 to 0 the IF output still moved by about 0.1 mV/ns (111.28 and 111.40 mV over the halves of 167 to 169 ns at slow), which the self-heating of the core and buffer devices explains (the kit's thermal time constant of an Nx=1 npn13G2 is about 5 ns). Each code is now held from power-up in a run of its own (alterparam and reset keep the mismatch draw), which costs fewer time points than waiting out the creep with the LO running. A reset drops the saved device currents, so the deck repeats its save before each run.
+- **Creep after the LO start.** The LO start moves the offset in the same way. On the first mismatch draw at typical the whole bench read -106.55 and -106.77 mV over the halves of its offset window before trim (123 to 127 ns), about 0.1 mV/ns, where the nominal run moves by 0.015 mV. Trimmed, the same draw reads -0.096 and -0.080 mV 34 ns after the LO start. An offset before trim is therefore held to 0.5 mV between halves, and a trimmed one to 0.1 mV. The part of the creep that remains after the window was not run, so an offset before trim of 100 mV may still be off by a few tenths of a percent.
+- **Hot headroom, settled.** Settled, the least VCE at 3.135 V and 85 C is 0.5035 V at fast, on the core tails (xq11 and xq12), against 0.5 V. The I quad is no longer the tightest device there. Raising bias_rf by about 5 mV would share the margin between the tails, the RF pair (0.516 V) and, at -20 C, the Q quad (0.518 V at fast), but it was not run, and the row is met at every corner.
 
 ## Drawn core
 
@@ -66,24 +72,47 @@ These notes keep what we learned while building Slarim on transistors: every des
 - **Riser short.** In a first draft one metal riser shorted c1 to e1, which LVS reported as a merged net. The riser was moved off the other net's strip.
 - **Wire estimates.** The schematic's wire estimates on x1, x2, c1, c2, e1 and e2 (2 to 3 fF) were removed once the core was drawn. Extraction gives 2.8 and 2.9 fF on c1 and c2, 5.4 and 5.1 fF on x1 and x2, and 4.0 fF on e1 and e2 (signoff run of the core configuration, extracted layout).
 
+## Settled figures
+
+These are the figures of the short benches with the LO and RF at 160 ns, each of which passed its settling checks. Every run is `signoff sim signoff/slarim.toml BENCH` with the corners named, extracted core and every other block on the schematic. The mixer and headroom runs are of commit 56833ac, the dac runs of commit 3747818 and the rest of commit ed3782a, which hold the same circuits and decks for these benches.
+
+| Bench and condition | Typical | Slow | Fast |
+|---|---|---|---|
+| mixer gain | 12.771 dB | 10.615 dB | 14.079 dB |
+| mixer gain at 85 C (gain_slow_hot at slow) | 11.076 dB | 7.407 dB | 14.079 dB (fast is at 85 C) |
+| mixer gain at 3.135 V (gain_fast_low at fast) | 12.616 dB | 10.615 dB (slow is at 3.135 V) | 13.480 dB |
+| mixer tail current | 3.161 mA | 2.543 mA | 3.979 mA |
+| dac offset at code 32 (reset) | -4.622 mV | -2.809 mV | -6.105 mV |
+| dac output at code 0 and code 63 | 113.95 and -119.41 mV | 112.59 and -114.56 mV | 119.30 and -127.50 mV |
+| dac reach down and up | 118.57 and 114.79 mV | 115.41 and 111.75 mV | 125.40 and 121.39 mV |
+| dac LSB | 3.704 mV | 3.606 mV | 3.917 mV |
+| headroom least VCE, 3.135 V, -20 C (vce_min) | 0.5238 V | 0.5525 V | 0.5182 V |
+| headroom least VCE, 3.135 V, 85 C (vce_min_hot) | 0.5149 V | 0.5340 V | 0.5035 V |
+| headroom greatest VCE, 3.465 V, -20 and 85 C (vce_max) | 1.329 and 1.298 V | 1.295 and 1.265 V | 1.331 and 1.311 V |
+| compression, gain at -34 and -22 dBm (gear steps) | 12.691 and 12.580 dB, delta 0.112 dB | | |
+| lo_drive, gain at full and half LO (gear steps) | 12.691 and 10.019 dB, drop 2.673 dB | | |
+| noise, gain (gear steps) and DSB noise figure | 12.691 dB, 20.08 dB | 10.482 dB, 21.76 dB | 13.947 dB, 19.29 dB |
+
+The whole bench, nominal at typical (nominal run of `signoff sim signoff/slarim.toml whole --corner typical`, commit 56833ac), passes every settling check of its post script: gain 12.763 dB, code 30 in 13 cycles, offsets 4.692 mV before and 2.708 mV after trim, leakage 0.003 mV, supply current 12.25 mA and tail drift 0.13 %. Its halves differ by 0.015 and 0.009 mV for the offsets, 0.0002 dB for the gain and 0.0001 mA for the supply current. Before this change it gave 12.7625 dB, code 30 and 4.727 and 2.867 mV (design notes above). The settled mixer gain at slow, 10.615 dB, now agrees with the whole bench's 10.595 dB. In settled runs the halves of a gain window differ by at most 0.009 dB (slow, 85 C), those of the tail current by 0.3 uA, those of a DAC output by 0.012 mV and those of a least or greatest VCE by 0.95 mV (fast, 3.465 V, -20 C, where the time points fall differently on the peaks of the ripple at twice the LO).
+
 ## CPU time
 
-One ngspice thread a run, extracted core and every other block on the schematic. Analysis time comes from ngspice's own count in each log of the sign-off run that `.ci/run` made on a clean clone of commit 13c1b07, with 8 runs sharing 8 cores. The benches took up to 28 % more CPU than in the run of commit 1ab7232 with the same time points (the DAC bench 1 % more, headroom 5 %, compression 22 %, and the mixer bench the same 23,369 to 24,265 points in 97 to 143 s against 84 to 112 s), so the machine ran slower that day.
+One ngspice thread a run, extracted core and every other block on the schematic. Analysis time comes from ngspice's own count in each log of the sign-off run that `.ci/run` made on a clean clone of commit 13c1b07, with 8 runs sharing 8 cores. The benches took up to 28 % more CPU than in the run of commit 1ab7232 with the same time points (the DAC bench 1 % more, headroom 5 %, compression 22 %, and the mixer bench the same 23,369 to 24,265 points in 97 to 143 s against 84 to 112 s), so the machine ran slower that day. The rows of the whole, mixer, compression, lo_drive, headroom, dac and noise benches come instead from the `signoff sim` runs of the settled benches (see the settled figures), at most two of them side by side on a machine shared with other runs, and the compression, lo_drive and dac rows give ngspice's elapsed time for the whole deck, because its analysis count covers only the last run of a deck.
 
 | Bench | Simulated | CPU a run | Accepted time points | Runs in CI |
 |---|---|---|---|---|
-| whole | 157.5 ns, LO on for the last 37.5 ns | 564 to 636 s at typical, 640 to 764 s at slow, 521 to 606 s at fast | 113,500 to 121,700 | 3 nominal and 15 mismatch |
-| mixer | 77 ns, trapezoidal steps | 97 to 143 s, and 89 to 99 s in the core configuration | 23,400 to 24,300 | 5, and 4 in the core configuration |
-| compression | two runs of 77 ns | 180 s in all | 35,600 | 1 |
-| lo_drive | two runs of 77 ns | 142 s in all | 31,600 | 1 |
-| headroom | 77 ns, trapezoidal steps | 97 to 123 s | 24,200 to 25,100 | 12 |
-| dac | 79 ns | 173 to 182 s | 39,500 to 40,700 | 3 |
+| whole | 163.5 ns, LO on for the last 43.5 ns | 573 s at typical, nominal (`signoff sim` of commit 56833ac) | 130,900 | 3 nominal and 15 mismatch |
+| mixer | 167 ns, LO on for the last 7 ns, trapezoidal steps | 106 to 131 s (`signoff sim` of commit 56833ac) | 27,800 to 28,800 | 5, and 4 in the core configuration |
+| compression | two runs of 167 ns | 305 s in all, 156 s for the run at -22 dBm | 40,200 at -22 dBm | 1 |
+| lo_drive | two runs of 167 ns | 286 s in all, 131 s for the run at half LO | 36,100 at half LO | 1 |
+| headroom | 167 ns, trapezoidal steps | 104 to 135 s (`signoff sim` of commit 56833ac) | 28,700 to 29,500 | 12 |
+| dac | three runs of 165 ns, one a code | 305 to 308 s in all, about 101 s a run | about 28,000 a run | 3 |
 | comparator | 60 ns | 21 to 27 s | | 45 |
-| noise | 77 ns and four .noise points | 143 to 150 s wall a run, from its run folder's file times (its log counts only the .noise part, under 1 s) | | 3 |
+| noise | 167 ns and four .noise points | 142 to 163 s elapsed a run, from its log (its analysis count covers only the .noise part) | | 3 |
 | startup | 2.3 us | 5 to 7 s wall a run, from its run folder's file times | | 3 |
 | stability | .ac and two operating points a loop | under 1.1 s a loop | | 3 |
 
-The whole bench misses the 6 CPU minute aim at typical by 57 to 77 % on that machine, and by about 45 % in the run of commit 1ab7232. The 20 ns of bias settling before the LO added about 1 % of time points. Before the gain window grew from one to two IF periods it took 466 to 596 s in CI (commit 4671119). The looser step control for the search met the aim (274 to 327 s at typical in the CI run of commit a94ec52) but read the offset of mismatch draws wrong (see the benches above).
+The 90 ns of power-up added before the LO cost the mixer bench about a fifth more time points (27,800 to 28,800 against 23,400 to 24,300), and the dac bench, which now powers up once for each code, about twice its points (about 84,000 against 39,500 to 40,700). The whole bench's two-period offset windows added 6 ns with the LO running, about 8 to 15 % of its points against the CI run of commit 13c1b07. The whole bench misses the 6 CPU minute aim at typical by 57 to 77 % on that machine, and by about 45 % in the run of commit 1ab7232. The 20 ns of bias settling before the LO added about 1 % of time points. Before the gain window grew from one to two IF periods it took 466 to 596 s in CI (commit 4671119). The looser step control for the search met the aim (274 to 327 s at typical in the CI run of commit a94ec52) but read the offset of mismatch draws wrong (see the benches above).
 
 | CI phase | Wall time |
 |---|---|
