@@ -105,8 +105,8 @@ One ngspice thread a run, extracted core and every other block on the schematic.
 | mixer | 167 ns, LO on for the last 7 ns, trapezoidal steps | 106 to 131 s (`signoff sim` of commit 56833ac) | 27,800 to 28,800 | 5, and 4 in the core configuration |
 | compression | two runs of 167 ns | 305 s in all, 156 s for the run at -22 dBm | 40,200 at -22 dBm | 1 |
 | lo_drive | two runs of 167 ns | 286 s in all, 131 s for the run at half LO | 36,100 at half LO | 1 |
-| headroom | 167 ns, trapezoidal steps | 104 to 135 s (`signoff sim` of commit 56833ac) | 28,700 to 29,500 | 12 |
-| dac | three runs of 165 ns, one a code | 305 to 308 s in all, about 101 s a run | about 28,000 a run | 3 |
+| headroom | 167 ns, trapezoidal steps | 100 to 135 s (`signoff sim` of commit 56833ac) | 28,700 to 29,700 | 12 |
+| dac | three runs of 165 ns, one a code | 306 to 330 s in all, 101 to 115 s a run | 28,000 to 28,600 a run | 3 |
 | comparator | 60 ns | 21 to 27 s | | 45 |
 | noise | 167 ns and four .noise points | 142 to 163 s elapsed a run, from its log (its analysis count covers only the .noise part) | | 3 |
 | startup | 2.3 us | 5 to 7 s wall a run, from its run folder's file times | | 3 |
