@@ -202,3 +202,28 @@ The change pulls the I row down when hot by eight times the difference of a PTAT
    * - If ptat_gate comes up before sink_gate, the sink could draw about 0.3 mA from bias_i for a moment during start-up. No hazard at DC was found, because the branch loads only the ptat_gate and sink_gate mirrors and draws nothing in the zero state.
      - minor
      - None. The startup bench reads the tail and DAC reference currents at three corners, not bias_i.
+
+Review of the drawn core
+------------------------
+
+The drawn core was run on a clean clone at corners and mismatch seeds that the project had not run. Each case below is mended at its cause, and no limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 10 30 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - D3
+     - Samples 1 and 5 of seed 2027 at slow stopped the whole bench at 24.05 and 28.0 ns, during the power-up, with a time step too small on the tail cascode npn. bias_rf rises some 15 ns before the PTAT mirror feeds tail_drive, so the grounded loop capacitor held the cascode's collector 1 V under its base, and its emitter node had no other path. The offset row was signed off only for the draws that started.
+     - serious
+     - The tail loop capacitor returns to bias_rf, which lifts tail_drive with the cascode's base, so the cascode's base-collector junction stays reverse biased through the ramp. Device count and order are unchanged. A power-up bench holds the whole bench's instances, ramp, clock, reset and step control up to the LO start, and prints the core tail current only when its two 10 ns halves before the LO start agree within 1 %.
+     - the project's own powerup row, 2 mA or more with 20 draws at three corners. With seed 2027 at slow, 5 of 7 draws started before the change and 7 of 7 after. Over the row's 20 draws, 20, 19 and 20 started at typical, slow and fast before the change (slow sample 11 stopped at 22 ns on the RF follower) and 60 of 60 after, with 2.21 to 4.38 mA (signoff sim powerup --samples 20 -j 2 on the bias of commits 6ef6442 and 8577c0d, extracted core). Scratch whole-bench runs of samples 1 and 5 at slow with the bias of commit 8577c0d calibrate to codes 26 and 43, with 2.79 and 0.90 mV after trim and a gain of 10.53 and 10.79 dB (extracted core).
+   * - D4
+     - The stability bench failed a run on any "singular matrix" in its log, so at fast_slow_passives and slow_hbt_hot_ss it stopped in the tail loop's first operating point although dynamic gmin stepping then converged, and it never ran the replica loop.
+     - moderate
+     - The bench fails a run on a failed source stepping, an aborted analysis, an iteration limit, a time step too small, an ngspice error, a singular matrix that no completed stepping follows, a missing or garbled output, or a tail current under 0.5 mA, and runs every loop before it exits. ngspice's messages go to a file of their own, because they cut a printed value in one run.
+     - tests of the stability bench (a log with a recovered singular matrix passes; a failed gmin and source stepping, a singular matrix with no recovery, an aborted analysis, a missing or garbled output and an unstarted bias fail). Both loops' margins at the three corners and the seven crossings are in the crossings record, 71.3 degrees or more (signoff sim on commit 8577c0d, bias schematic).

@@ -1,6 +1,6 @@
 # Crossings
 
-The locked corners pair heat with the fast process and bcs passives and HBT, and cold with the slow ones. We ran each block's shortest bench once, outside CI, at the crossings that the specification's ranges allow. The corners are defined in `crossings/crossings.toml`, which includes the sign-off configuration, and `make crossings` runs them. Every figure below comes from one run of `make crossings` on commit 1b971ed (the extracted core, every other block on the schematic, nominal, no mismatch). It took 17.8 minutes on 8 cores.
+The locked corners pair heat with the fast process and bcs passives and HBT, and cold with the slow ones. We ran each block's shortest bench once, outside CI, at the crossings that the specification's ranges allow. The corners are defined in `crossings/crossings.toml`, which includes the sign-off configuration, and `make crossings` runs them. Every figure below, except those of the stability section, comes from one run of `make crossings` on commit 1b971ed (the extracted core, every other block on the schematic, nominal, no mismatch). It took 17.8 minutes on 8 cores.
 
 | Corner | Process | Supply | Temperature | res | cap | hbt |
 |---|---|---|---|---|---|---|
@@ -66,25 +66,43 @@ The window is 3.23 to 4.0 mV for the LSB, and 100 mV or more of reach each way f
 
 The first cut gave 4.03 mV at fast_cold_high. With the breakpoint at the LO start the dac bench now runs at fast_hot_low and slow_hbt_hot_tt too, where it stopped before.
 
-## Comparator, start-up and stability
+## Comparator and start-up
 
-| Corner | Comparator offset, nominal | Start-up settle | Least phase margin |
-|---|---|---|---|
-| slow | -0.05 mV | 0.5 ns | 81.5 deg |
-| fast_hot_low | -0.02 mV | 0 ns | 77.2 deg |
-| slow_fast_passives | -0.06 mV | 0 ns | 81.1 deg |
-| fast_slow_passives | -0.09 mV | 0 ns | stopped |
-| slow_hbt_hot | +0.05 mV | 0 ns | 77.5 deg |
-| slow_hbt_hot_ss | +0.04 mV | 0 ns | stopped |
-| slow_hbt_hot_tt | +0.03 mV | 0 ns | 77.5 deg |
-| fast_cold_high | -0.21 mV | 0 ns | 77.8 deg |
+| Corner | Comparator offset, nominal | Start-up settle |
+|---|---|---|
+| slow | -0.05 mV | 0.5 ns |
+| fast_hot_low | -0.02 mV | 0 ns |
+| slow_fast_passives | -0.06 mV | 0 ns |
+| fast_slow_passives | -0.09 mV | 0 ns |
+| slow_hbt_hot | +0.05 mV | 0 ns |
+| slow_hbt_hot_ss | +0.04 mV | 0 ns |
+| slow_hbt_hot_tt | +0.03 mV | 0 ns |
+| fast_cold_high | -0.21 mV | 0 ns |
 
-The comparator works at every crossing. The comparator_offset row needs 15 mismatch samples, which the crossings do not run. The stability bench stopped at two crossings, where the operating point of one opened loop met a singular matrix before gmin stepping converged, and the bench counts that as a failed run.
+The comparator works at every crossing. The comparator_offset row needs 15 mismatch samples, which the crossings do not run.
+
+## Stability
+
+Phase margin of each bias loop, opened at its named net, with the limit at 45 degrees. The stability bench simulates the bias alone on its schematic, with the core tails and the other bias loads as a fixture, so no core is in these runs. The figures come from `signoff sim crossings/crossings.toml stability --corner slow,fast_hot_low,slow_fast_passives,fast_slow_passives,slow_hbt_hot,slow_hbt_hot_ss,slow_hbt_hot_tt,fast_cold_high,typical,fast --samples 0 -j 2` on commit 8577c0d, nominal.
+
+| Corner | Tail loop | Its crossover | Replica loop | Its crossover | Tail current |
+|---|---|---|---|---|---|
+| typical | 85.7 deg | 778 MHz | 74.3 deg | 94 MHz | 3.18 mA |
+| slow | 86.5 deg | 653 MHz | 78.6 deg | 78 MHz | 2.56 mA |
+| fast | 84.8 deg | 932 MHz | 71.3 deg | 113 MHz | 4.01 mA |
+| fast_hot_low | 85.2 deg | 926 MHz | 74.0 deg | 113 MHz | 4.00 mA |
+| slow_fast_passives | 84.4 deg | 1002 MHz | 78.9 deg | 118 MHz | 3.06 mA |
+| fast_slow_passives | 88.9 deg | 580 MHz | 71.9 deg | 75 MHz | 3.33 mA |
+| slow_hbt_hot | 88.3 deg | 667 MHz | 74.5 deg | 91 MHz | 3.32 mA |
+| slow_hbt_hot_ss | 88.3 deg | 736 MHz | 72.2 deg | 109 MHz | 4.05 mA |
+| slow_hbt_hot_tt | 88.9 deg | 647 MHz | 74.5 deg | 90 MHz | 3.65 mA |
+| fast_cold_high | 85.3 deg | 876 MHz | 74.7 deg | 98 MHz | 3.07 mA |
+
+Both loops run at every corner. Six of the twenty loop runs met a singular matrix in an operating point that dynamic gmin stepping then converged (both loops at fast_slow_passives and slow_hbt_hot_ss, the replica loop at slow_fast_passives and the tail loop at slow_hbt_hot), which the bench counts as a converged operating point. The same command on the bias and stability bench of commit 6ef6442, whose tail loop capacitor was grounded, gave 81.1 to 85.6 degrees for the tail loop and 74.5 to 81.8 degrees for the replica loop at the other eight corners, and stopped at fast_slow_passives and slow_hbt_hot_ss on the recovered warning.
 
 ## Open at the crossings
 
 - The mixer gain at slow_hbt_hot_ss and 3.135 V is 5.92 dB against 6 dB.
 - The least VCE at 3.135 V and 85 C is 0.498 V at fast_cold_high and 0.4999 V at slow_fast_passives.
-- The stability bench stops at fast_slow_passives and slow_hbt_hot_ss.
 
 These stand in the pending list.

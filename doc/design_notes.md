@@ -21,6 +21,7 @@ These notes keep what we learned while building Slarim on transistors: every des
 - **Self-heating stall.** The Nx=1 diode in the follower collector stopped the headroom bench at ss, 3.465 V and 85 C with a NaN in the temperature limiting of the VBIC model, 70 ns into the run. An Nx=2 diode ran through there, but stopped the mixer bench at tt, 3.135 V and 85 C with the wcs HBT and the headroom bench at typical, 3.465 V and 85 C. The follower now has a 3 kohm collector resistor and a flat 0.4 mA NMOS sink on its emitter, so it always carries 0.25 to 0.3 mA.
 - **Tail current with temperature.** The tail reference ran at 7.5 times lower density than the tails, so the tails lost a delta-VBE that grows when hot. With the slow HBT at 85 C the tails fell to 2.3 mA and the gain to 1.1 to 2 dB, while the flat and VBE/R mix left them 13 to 29% high at -20 C. The tails now copy a PTAT current through a reference at their own density, with its collector held at their level by a cascode from bias_rf. They carry 2.4 mA at slow and -20 C and 3.0 mA at slow and 85 C, and the gain at slow and 85 C is 6.7 dB (mixer bench, extracted core, run outside CI).
 - **LO start at 3.135 V and 85 C.** With the diode gone, the mixer bench at tt and ff, 3.135 V and 85 C still stopped on the step into the LO start at 70 ns, with a NaN in the self-heating of whichever npn the solver checked first. It stopped on the RF follower, then with selft=0 there on the replica, then on a buffer follower, with a 2 kohm collector resistor, at Nx=2 and with the schematic core. Every node is steady up to that step. The mixer and headroom decks now use trapezoidal steps, which run through and read the gain at typical 0.08 dB above gear (12.48 against 12.40 dB, mixer bench, extracted core).
+- **Tail cascode at power-up.** Two of seven mismatch draws of seed 2027 at slow (samples 1 and 5) stopped the whole bench at 24.05 and 28.0 ns with a time step too small on the tail cascode npn, and the power-up bench stops on the same draws at the same times. bias_rf rises from about 12 ns, some 15 ns before the PTAT mirror feeds tail_drive, while the grounded 1 pF loop capacitor held tail_drive near 0.17 V. The cascode's base then rose 0.8 to 1 V above its collector and its emitter, whose node has no other path while the tail reference is off. Both junctions conducted, up to 78 uA of base current, and the solver stalled where the collector current swung by up to 0.7 mA from one step to the next (scratch copies of the power-up runs of samples 1 and 5 with the cascode's nodes saved). The cascode was then at most 0.17 K above ambient, so self-heating is not the cause, although the stall sits in the self-heating model. The loop capacitor now returns to bias_rf instead of ground, which lifts tail_drive with the cascode's base. Its base-collector junction then stays 0.04 V or more reverse biased through the ramp, its base current stays under 1.1 uA, and both draws power up and calibrate in the whole bench (codes 26 and 43, 2.79 and 0.90 mV after trim, 10.53 and 10.79 dB, scratch runs of the whole bench's control on the power-up runs' netlists). Over 20 draws of the power-up row a corner, 20, 19 and 20 started at typical, slow and fast before the change, where slow sample 11 stopped at 22 ns on the RF follower, and all 60 after (signoff sim, extracted core). The device count and order are unchanged, so every mismatch draw is the same. The tail loop's margin rose and the replica loop's fell by about 3 degrees at every corner, to 71.3 degrees or more (stability bench, see the crossings record).
 - **Start-up bench mismatch.** The started-state reference first used a second copy of the bias, which drew its own mismatch, so seed 2 printed no settle time. Both analyses now run on the same instances.
 
 ### IF buffer and DAC
@@ -54,7 +55,7 @@ These notes keep what we learned while building Slarim on transistors: every des
 - **LO start breakpoint.** A sine source sets no breakpoint where it starts, so the solver stepped across the LO start with a 20 ps step. With bias_rf 15 mV higher that stopped the headroom bench at slow, 3.135 V and 85 C with a NaN in the self-heating of the RF follower, and a smaller follower collector resistor did not help. Every deck with the LO now holds a source whose corner puts a breakpoint at the LO start and another at the RF start. With the earlier bias the mixer gain at typical is the same with and without it (12.4787 dB, scratch runs).
 - **KLU with trap.** With trapezoidal steps and KLU one mismatch draw stopped at 36 ns with a time step too small on the LO input. Without KLU it runs through, and KLU saved no measurable time, so it stays off.
 - **Looser Newton tolerance.** reltol 7e-4 with trtol 1 kept the same step control and cut the Newton iterations by only 7%, for 2% of the time. The cost is in the number of time points, not in convergence.
-- **Stability bench at two crossings.** The stability bench stops at fast_slow_passives and slow_hbt_hot_ss, where the operating point of one opened loop meets a singular matrix before gmin stepping converges, and the bench treats that as a failed run (make crossings). It runs at the three corners and the other six crossings, with 73.6 degrees or more.
+- **Stability bench on a recovered warning.** The stability bench failed every run whose log held "singular matrix", so it stopped at fast_slow_passives and slow_hbt_hot_ss in the tail loop's first operating point, although dynamic gmin stepping then converged, the tails carried 3.3 and 4.0 mA and both .ac runs completed. The replica loop was never run after that. The bench now fails a run on what ngspice failed to do: a failed source stepping (which follows a failed gmin stepping), an aborted analysis, an iteration limit, a time step too small, an ngspice error, a singular matrix that no completed stepping follows, a missing or garbled output, or a tail current under 0.5 mA. Every loop is run before the bench exits. ngspice also wrote its messages into the middle of printed values, which cut current_sense in one run at slow_hbt_hot_tt, so the bench now keeps the messages in a file of their own. Both loops run at the three corners and the seven crossings, with 71.3 degrees or more.
 - **Start-up step at fast.** With the PTAT bias the startup bench stopped at fast, 0.5 us into the 1 us ramp, with a time step too small on the self-heating of the PTAT unit device, which was just turning on. The bench now limits its step to 0.2 ns and runs at the three corners and the seven crossings (signoff sim, outside CI).
 - **Q phase fault no longer caught.** The planted slip that feeds the Q row with the I phases dropped the first cut's gain under 6 dB, but the PTAT bias gives 12.48 dB at typical, and with the slip the gain is still 12.27 dB. With a 0.3 V LO the quads switch softly, so the product of two quads on the same phase keeps a strong term at twice the LO. The slip stays in the faults folder as a listed miss, and the planted circuit fault is now a DAC reference drawn at the wrong length, which halves the trim reach.
 - **Bias loop gain at fast.** The .ac loop gain of the tail reference loop at fast started at -180 degrees, which looked like positive feedback below 100 kHz. A DC sweep showed that the self-heating npn13G2 at the tail reference gives .ac an output conductance of the wrong sign (-0.2 uS, against +1.45 uS from the sweep). The crossover is unaffected. The stability bench therefore takes each loop's sign and static gain from two operating points, and its margin from the .ac run at crossover.
@@ -82,6 +83,7 @@ One ngspice thread a run, extracted core and every other block on the schematic.
 | noise | 77 ns and four .noise points | 143 to 150 s wall a run, from its run folder's file times (its log counts only the .noise part, under 1 s) | | 3 |
 | startup | 2.3 us | 5 to 7 s wall a run, from its run folder's file times | | 3 |
 | stability | .ac and two operating points a loop | under 1.1 s a loop | | 3 |
+| powerup | 120 ns, no LO | 20 to 30 s (23 s alone at slow), from signoff sim of commit 8577c0d with 20 draws a corner at -j 2 | 7,700 | 3 nominal and 60 mismatch |
 
 The whole bench misses the 6 CPU minute aim at typical by 57 to 77 % on that machine, and by about 45 % in the run of commit 1ab7232. The 20 ns of bias settling before the LO added about 1 % of time points. Before the gain window grew from one to two IF periods it took 466 to 596 s in CI (commit 4671119). The looser step control for the search met the aim (274 to 327 s at typical in the CI run of commit a94ec52) but read the offset of mismatch draws wrong (see the benches above).
 
