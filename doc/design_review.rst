@@ -206,42 +206,22 @@ The change pulls the I row down when hot by eight times the difference of a PTAT
 Review of the drawn core
 ------------------------
 
-<<<<<<< HEAD
 The landed design was reviewed with its core drawn and extracted, on a clean clone and at corners and mismatch seeds that the project had not run. The findings below were mended at their cause, and no limit was eased.
 
 .. list-table::
    :header-rows: 1
    :widths: 5 35 10 30 20
-=======
-The drawn core was run on a clean clone at corners and mismatch seeds that the project had not run. Each case below is mended at its cause, and no limit was eased.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 5 40 10 30 25
->>>>>>> power
 
    * - Case
      - Failing case
      - Severity
      - Fix
      - Test or run
-<<<<<<< HEAD
    * - D1
      - The short benches started the LO and RF at 70 ns and read their figures from 72 to 79 ns, while the bias was still powering up with a time constant of about 15 ns. At slow the core tails carried 2.31 mA where they settle at 2.54 mA, and the mixer gain read 9.06 dB where it settles at 10.6 dB. The dac bench read the LSB about 10 % low at slow, and no measure checked its own settling.
      - serious
      - Every LO-driven short bench powers up for 160 ns before the LO, where the tail is within 0.03 % at every corner, and the dac bench holds each code from power-up in a run of its own. Each figure is read over a window of whole periods whose two halves must agree within a stated tolerance, or the post script fails the run, and the dac and headroom benches print through the post script. Settled, the LSB at fast left no margin, so both shares of the DAC reference are 3 % smaller.
      - Settling tests in tests/test_measure.py for every figure of the mixer, compression, lo_drive, noise, dac, headroom and whole benches (settled, drifting up and down, a missing input). `signoff sim` runs of each bench at the corners and conditions of its rows, and of the whole bench nominal at typical, listed with the settled figures in the design notes.
-   * - D5
-     - make sim and make cal simulated the core's schematic and marked each line so, while sign-off judges the extracted core, so the main command printed a gain above the signed-off one.
-     - moderate
-     - Both targets extract the drawn core as sign-off does (``signoff extract signoff/core.toml core``, redone whenever the layout script or the core's schematic is newer), put the extracted netlist in place of the core's schematic, and name the view in every printed line. A missing or stale extraction, or one whose ports differ from the schematic's, stops the run. ``VIEW=schematic`` keeps the schematic on request, and an unknown view stops with a message.
-     - tests/test_make.py (the deck holds the extracted core by default and the schematic on request, a missing, stale or mismatched extraction stops, an unknown view stops, every line names the view); ``make sim`` at typical at commit fb641ed, 12.84 dB after calibration on the extracted core, as the nominal whole bench of ``signoff sim`` on the same layout.
-   * - D6
-     - The LO feeds were not matched. ip and qp ran on Metal3 across the outer bases and in and qn on Metal2 between the inner ones, so ip carried 6.32 fF against 4.32 fF for in, qp 6.41 against 4.60 fF for qn, and ip coupled 0.80 and 0.42 fF into x1 and x2 where in coupled 0.47 and 0.22 fF.
-     - moderate
-     - Both phases of each pair run on Metal3 across the whole quad, the inner phase carried on to the outer columns, with the line levels and feed positions set so that the extracted capacitances and couplings balance. The I pair agrees within 5 % in total and into x1 and x2. The Q pair agrees within 9 % in total and 6 % in its summed coupling into the stacked nodes, with 12 % (0.035 fF) left on its coupling into c2 (design notes, drawn core).
-     - ``signoff extract signoff/core.toml core`` before and after; ``signoff run signoff/core.toml`` at commit fb641ed, SIGNOFF PASS with the planted layout fault caught by LVS and the mixer gain at 12.46, 9.42 and 14.04 dB at typical, slow and fast and 6.68 dB at slow and 85 C (extracted core); nominal whole bench at typical, offset before trim 4.73 mV before and 2.79 mV after.
-=======
    * - D3
      - Samples 1 and 5 of seed 2027 at slow stopped the whole bench at 24.05 and 28.0 ns, during the power-up, with a time step too small on the tail cascode npn. bias_rf rises some 15 ns before the PTAT mirror feeds tail_drive, so the grounded loop capacitor held the cascode's collector 1 V under its base, and its emitter node had no other path. The offset row was signed off only for the draws that started.
      - serious
@@ -252,4 +232,13 @@ The drawn core was run on a clean clone at corners and mismatch seeds that the p
      - moderate
      - The bench fails a run on a failed source stepping, an aborted analysis, an iteration limit, a time step too small, an ngspice error, a singular matrix that no completed stepping follows, a missing or garbled output, or a tail current under 0.5 mA, and runs every loop before it exits. ngspice's messages go to a file of their own, because they cut a printed value in one run.
      - tests of the stability bench (a log with a recovered singular matrix passes; a failed gmin and source stepping, a singular matrix with no recovery, an aborted analysis, a missing or garbled output and an unstarted bias fail). Both loops' margins at the three corners and the seven crossings are in the crossings record, 71.3 degrees or more (signoff sim on commit 8577c0d, bias schematic).
->>>>>>> power
+   * - D5
+     - make sim and make cal simulated the core's schematic and marked each line so, while sign-off judges the extracted core, so the main command printed a gain above the signed-off one.
+     - moderate
+     - Both targets extract the drawn core as sign-off does (``signoff extract signoff/core.toml core``, redone whenever the layout script or the core's schematic is newer), put the extracted netlist in place of the core's schematic, and name the view in every printed line. A missing or stale extraction, or one whose ports differ from the schematic's, stops the run. ``VIEW=schematic`` keeps the schematic on request, and an unknown view stops with a message.
+     - tests/test_make.py (the deck holds the extracted core by default and the schematic on request, a missing, stale or mismatched extraction stops, an unknown view stops, every line names the view); ``make sim`` at typical at commit fb641ed, 12.84 dB after calibration on the extracted core, as the nominal whole bench of ``signoff sim`` on the same layout.
+   * - D6
+     - The LO feeds were not matched. ip and qp ran on Metal3 across the outer bases and in and qn on Metal2 between the inner ones, so ip carried 6.32 fF against 4.32 fF for in, qp 6.41 against 4.60 fF for qn, and ip coupled 0.80 and 0.42 fF into x1 and x2 where in coupled 0.47 and 0.22 fF.
+     - moderate
+     - Both phases of each pair run on Metal3 across the whole quad, the inner phase carried on to the outer columns, with the line levels and feed positions set so that the extracted capacitances and couplings balance. The I pair agrees within 5 % in total and into x1 and x2. The Q pair agrees within 9 % in total and 6 % in its summed coupling into the stacked nodes, with 12 % (0.035 fF) left on its coupling into c2 (design notes, drawn core).
+     - ``signoff extract signoff/core.toml core`` before and after; ``signoff run signoff/core.toml`` at commit fb641ed, SIGNOFF PASS with the planted layout fault caught by LVS and the mixer gain at 12.46, 9.42 and 14.04 dB at typical, slow and fast and 6.68 dB at slow and 85 C (extracted core); nominal whole bench at typical, offset before trim 4.73 mV before and 2.79 mV after.
