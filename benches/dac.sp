@@ -5,6 +5,12 @@ Slarim trim DAC reach at the IF output, codes 32, 0 and 63
 .include $ROOT/benches/analog_top.inc
 .include $ROOT/benches/held.inc
 
+* STEP CONTROL
+* Trapezoidal steps take about half the time points of gear with the LO running, and a 100 ps cap
+* before the LO spends fewer on the power-up. Against gear at 20 ps the outputs at codes 32, 0 and
+* 63 moved by at most 0.18 mV at typical, nominal and first draw.
+.options method=trap
+
 * EACH CODE FROM POWER-UP
 * A code step moves the self-heating of the core and buffer, and the IF output still creeps by about
 * 0.1 mV/ns 2 to 4 ns after a step of code 32 to 0. Each code is therefore held from power-up in a run
@@ -13,14 +19,14 @@ Slarim trim DAC reach at the IF output, codes 32, 0 and 63
 * A reset drops the saved device currents, so the save is repeated before each run.
 save v(ifp) v(ifn) @q.xdut.xcore.xq11.qnpn13g2[ic] @q.xdut.xcore.xq12.qnpn13g2[ic]
 let tran_stop = lo_delay + 5e-9
-tran 0.5p $&tran_stop 0 20p uic
+tran 0.5p $&tran_stop 0 100p uic
 let tail = @q.xdut.xcore.xq11.qnpn13g2[ic] + @q.xdut.xcore.xq12.qnpn13g2[ic]
 wrdata dac_32.txt v(ifp)-v(ifn) tail
 
 alterparam code5=0
 reset
 save v(ifp) v(ifn) @q.xdut.xcore.xq11.qnpn13g2[ic] @q.xdut.xcore.xq12.qnpn13g2[ic]
-tran 0.5p $&tran_stop 0 20p uic
+tran 0.5p $&tran_stop 0 100p uic
 let tail = @q.xdut.xcore.xq11.qnpn13g2[ic] + @q.xdut.xcore.xq12.qnpn13g2[ic]
 wrdata dac_0.txt v(ifp)-v(ifn) tail
 
@@ -32,7 +38,7 @@ alterparam code1=1
 alterparam code0=1
 reset
 save v(ifp) v(ifn) @q.xdut.xcore.xq11.qnpn13g2[ic] @q.xdut.xcore.xq12.qnpn13g2[ic]
-tran 0.5p $&tran_stop 0 20p uic
+tran 0.5p $&tran_stop 0 100p uic
 let tail = @q.xdut.xcore.xq11.qnpn13g2[ic] + @q.xdut.xcore.xq12.qnpn13g2[ic]
 wrdata dac_63.txt v(ifp)-v(ifn) tail
 echo "lo_delay $&lo_delay" > dac_stimulus.txt
