@@ -48,7 +48,7 @@ JOBS ?= 8
 
 crossings: deps cosim layout
 	mkdir -p build/crossings
-	-signoff sim crossings/crossings.toml mixer headroom dac comparator startup stability --corner $(CROSSINGS) \
+	-signoff sim crossings/crossings.toml mixer headroom dac comparator startup stability powerup --corner $(CROSSINGS) \
 		--samples 0 -j $(JOBS) --out build/crossings/corners 2>&1 | tee build/crossings/corners.log
 	-signoff sim crossings/crossings.toml headroom --corner typical,slow,fast --at vdd=3.135 --at temp=85 \
 		--samples 0 -j $(JOBS) --out build/crossings/hot_low 2>&1 | tee build/crossings/hot_low.log
