@@ -222,6 +222,11 @@ The landed design was reviewed with its core drawn and extracted, on a clean clo
      - serious
      - Every LO-driven short bench powers up for 160 ns before the LO, where the tail is within 0.03 % at every corner, and the dac bench holds each code from power-up in a run of its own. Each figure is read over a window of whole periods whose two halves must agree within a stated tolerance, or the post script fails the run, and the dac and headroom benches print through the post script. Settled, the LSB at fast left no margin, so both shares of the DAC reference are 3 % smaller.
      - Settling tests in tests/test_measure.py for every figure of the mixer, compression, lo_drive, noise, dac, headroom and whole benches (settled, drifting up and down, a missing input). `signoff sim` runs of each bench at the corners and conditions of its rows, and of the whole bench nominal at typical, listed with the settled figures in the design notes.
+   * - D2
+     - The first mismatch draw needed codes 5 to 9 at every corner (106.4, 89.6 and 106.7 mV before trim at typical, slow and fast in the sign-off run of commit 6ef6442), and the untrimmed offset over the sign-off's draws and 13 more was about 39 mV rms, twice the architecture's budget of 60 mV at three sigma, against a trim reach of 104 to 122 mV.
+     - serious
+     - Not mended yet. Scratch copies of the first draw that keep every random number but scale one family, block or device group's mismatch to zero put the LO-driven part on the RF pair's area mismatch: about -77 mV of the draw's -107 mV, nothing with the LO off. Most of it is LO self-mixing through the RF devices into their own bases (its share falls to about 3 mV in a scratch copy with the degeneration DC-blocked and the bases shorted at 122 GHz), the rest the pair's DC imbalance through the DC term of the switching product (design notes, untrimmed offset). The budget stands in the pending list.
+     - ``make record-offset``, the dac bench over 50 draws a corner, committed as the offset record with the spread and the share of draws beyond the reach.
    * - D3
      - Samples 1 and 5 of seed 2027 at slow stopped the whole bench at 24.05 and 28.0 ns, during the power-up, with a time step too small on the tail cascode npn. bias_rf rises some 15 ns before the PTAT mirror feeds tail_drive, so the grounded loop capacitor held the cascode's collector 1 V under its base, and its emitter node had no other path. The offset row was signed off only for the draws that started.
      - serious

@@ -2,6 +2,8 @@
 
 The locked corners pair heat with the fast process and bcs passives and HBT, and cold with the slow ones. We ran each block's shortest bench once, outside CI, at the crossings that the specification's ranges allow. The corners are defined in `crossings/crossings.toml`, which includes the sign-off configuration, and `make crossings` runs them. Every figure below, except those of the stability section, comes from one run of `make crossings` on commit 1b971ed (the extracted core, every other block on the schematic, nominal, no mismatch). It took 17.8 minutes on 8 cores.
 
+Those figures were read before the short benches powered up fully (their LO started at 70 ns), so the mixer gain and the DAC LSB at slow read low and every figure of the mixer, headroom and dac sections is of the unsettled benches. `make crossings` has not been re-run with the settled benches, which now start the LO at 160 ns, nor with the power-up bench that it now includes. At the three locked corners the settled figures are in the design notes.
+
 | Corner | Process | Supply | Temperature | res | cap | hbt |
 |---|---|---|---|---|---|---|
 | slow (slow and cold) | ss | 3.135 V | -20 C | wcs | wcs | wcs |

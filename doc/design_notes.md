@@ -65,7 +65,31 @@ These notes keep what we learned while building Slarim on transistors: every des
 - **Whole bench windows of whole clock periods.** The whole bench read its offset before trim over half a clock period and its trimmed offset and leakage over one, so halves of those windows would each have held part of the 500 MHz clock leakage. Reset is now released 7 ns after the LO start, the offset before trim is read over the two clock periods before that, and the trimmed offset and leakage over two clock periods from 33.5 ns. The RF starts 37.5 ns and the run ends 43.5 ns after the LO start. The LO still starts at 120 ns, where the tail is within 0.5 % at every corner and the tail_settled row holds the drift.
 - **Creep after a DAC code step.** A first settled dac bench changed the code 5 and 9 ns after the LO start and failed its own check: 2 to 4 ns after the step from code 32 to 0 the IF output still moved by about 0.1 mV/ns (111.28 and 111.40 mV over the halves of 167 to 169 ns at slow), which the self-heating of the core and buffer devices explains (the kit's thermal time constant of an Nx=1 npn13G2 is about 5 ns). Each code is now held from power-up in a run of its own (alterparam and reset keep the mismatch draw), which costs fewer time points than waiting out the creep with the LO running. A reset drops the saved device currents, so the deck repeats its save before each run.
 - **Creep after the LO start.** The LO start moves the offset in the same way. On the first mismatch draw at typical the whole bench read -106.55 and -106.77 mV over the halves of its offset window before trim (123 to 127 ns), about 0.1 mV/ns, where the nominal run moves by 0.015 mV. Trimmed, the same draw reads -0.096 and -0.080 mV 34 ns after the LO start. An offset before trim is therefore held to 0.5 mV between halves, and a trimmed one to 0.1 mV. The part of the creep that remains after the window was not run, so an offset before trim of 100 mV may still be off by a few tenths of a percent.
+- **Dac bench step control.** Held from power-up for each code, the dac bench took about 84,000 time points and 470 s of elapsed time a run with gear steps and a 20 ps cap, too dear for a record over 150 draws. With trapezoidal steps and a 100 ps cap before the LO it takes 15,500 accepted points for the last code, against 28,400, and 238 s in all against 467 s (typical, nominal, scratch copies of the `signoff sim` deck of commit ee240dd run by hand with four runs side by side). The outputs at codes 32, 0 and 63 moved by 0.05, 0.05 and 0.05 mV at typical and by 0.17, 0.18 and 0.17 mV on the first draw, and the LSB by under 0.001 mV. The cap before the LO alone moved nothing by more than 0.002 mV.
 - **Hot headroom, settled.** Settled, the least VCE at 3.135 V and 85 C is 0.5035 V at fast, on the core tails (xq11 and xq12), against 0.5 V. The I quad is no longer the tightest device there. Raising bias_rf by about 5 mV would share the margin between the tails, the RF pair (0.516 V) and, at -20 C, the Q quad (0.518 V at fast), but it was not run, and the row is met at every corner.
+
+## Untrimmed offset
+
+- **The first mismatch draw.** The first draw of the sign-off's samples needs codes 5 to 9 at every corner, while the other four need codes near 32. We took its dac-bench draw at typical (extracted core, code 32, RF terminated, LO started at 150 ns after a settled power-up) into scratch copies in which the kit's mismatch of one device family, one block or one device group was scaled to zero while every random number was still drawn, so that every other device kept its own draw. The copy with the full draw reads -52.1 mV with the LO off and -106.7 mV with it on, where the whole bench read 106.4 mV before trim in the sign-off run of a clean clone of commit 6ef6442, so the dac bench and the whole bench draw the same mismatch for a seed. These copies were taken from the `signoff sim` deck of the dac bench at commit 6ef6442, before the LO feeds were matched, and run by hand. Without mismatch it reads -1.9 and -4.8 mV.
+
+| Mismatch kept | LO off | LO on |
+|---|---|---|
+| every device | -52.1 mV | -106.7 mV |
+| none | -1.9 mV | -4.8 mV |
+| HBT only | -42.6 mV | -96.8 mV |
+| rppd only | -8.2 mV | -11.2 mV |
+| MOS only | -4.1 mV | -6.9 mV |
+| cap_cmim only | -1.9 mV | -4.8 mV |
+| HBT of the core | -39.9 mV | -90.2 mV |
+| HBT of the bias, of the IF buffer | -2.0, -1.5 mV | -5.2, -4.4 mV |
+| RF pair (xq1, xq2) | -1.9 mV | -81.8 mV |
+| I quad | -37.6 mV | -13.4 mV |
+| Q quad | -1.9 mV | -3.5 mV |
+| tails | -1.9 mV | -4.7 mV |
+
+- The LO-driven part of the draw is the RF pair's. The I quad's own offset (-37.6 mV) is cut to about a third by switching, as the architecture expects, but the RF pair's area mismatch, which does nothing with the LO off, adds about -77 mV once the LO runs.
+- Two paths carry it. The pair's VBE mismatch across the degeneration resistor moves DC current from one side to the other, and the DC term of the switching product turns that into IF offset. That term depends on the phase between the rows: with the Q phases moved by -10 and +10 degrees the RF pair's share reads -96.1 and -63.5 mV. With the degeneration resistor in series with an ideal 600 fF capacitor (scratch only), which leaves each side with its own tail's DC current, the RF pair still gives -64.9 mV, and moving the Q phases by +10 degrees changes that by only 2.5 mV. With 10 pF from each RF base to ground as well, which shorts the bases at the LO's second harmonic, it falls to -7.4 mV. So most of it is LO self-mixing: the stacked node above the RF pair rides at twice the LO, the RF devices couple that ripple back into their bases, unequally once their areas (and so their junction capacitances) differ, and the pair then converts the difference like an RF signal at 122 GHz, in band.
+- The core is not changed for it yet. A 122 GHz ripple at the RF bases can't be filtered without filtering the RF, so the remedies lie in the core: less second-harmonic ripple on the RF collectors, or a pair whose coupling from collector to base is smaller against its gain. Each moves the drawn core and the gain. The spread that the trim must cover is in the offset record.
 
 ## Drawn core
 
