@@ -1,5 +1,5 @@
 Slarim power-up of the whole circuit up to the LO start
-.param vdd=3.3 vdd_logic=1.2 prf_dbm=-34 alo=0.3 lo_delay=120n rf_delay=151.5n
+.param vdd=3.3 vdd_logic=1.2 prf_dbm=-34 alo=0.3 lo_delay=120n rf_delay=157.5n
 .csparam vdd_logic=vdd_logic
 .csparam lo_delay=lo_delay
 .csparam rf_delay=rf_delay
@@ -15,7 +15,7 @@ vlogic vdd_logic 0 pwl(0 0 10n {vdd_logic})
 * mismatch here as there. The run stops where the whole bench starts its LO.
 vclk clk_drive 0 pulse(0 {vdd_logic} 0 50p 50p 0.95n 2n)
 rclk clk_drive clk 50
-vrst rst_drive 0 pwl(0 0 123n 0 123.05n {vdd_logic})
+vrst rst_drive 0 pwl(0 0 127n 0 127.05n {vdd_logic})
 rrst rst_drive rst_n 50
 
 * STEP CONTROL
