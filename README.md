@@ -70,7 +70,7 @@ make sim              # installs the Python packages, builds the SAR library, ex
 make test             # the tests
 ```
 
-`make sim CORNER=slow` (or `fast`) runs the whole mixer at another corner and prints the gain, the gain at -22 dBm, the IF offset after trim and the supply current. `make cal SEED=7` powers up one mismatch draw, calibrates it and prints the code and the offset before and after trim. Both simulate the core as sign-off does, extracted from the drawn layout (`build/extracted/core.spice`, which they redraw and extract with `signoff extract signoff/core.toml core` when the layout script or the core's schematic is newer), and every printed line names the view. `VIEW=schematic` simulates the core's schematic instead. A whole-mixer run takes about 10 CPU minutes. `make signoff` runs the project's sign-off, `make layout` draws the core into `build/gds/core.gds`, and `make crossings` runs each block's shortest bench at the corners that the locked ones never pair (see `doc/crossings.md`, about 18 minutes on 8 cores).
+`make sim CORNER=slow` (or `fast`) runs the whole mixer at another corner and prints the gain, the gain at -22 dBm, the IF offset after trim and the supply current. `make cal SEED=7` powers up one mismatch draw, calibrates it and prints the code and the offset before and after trim. Both simulate the core as sign-off does, extracted from the drawn layout (`build/extracted/core.spice`, which they redraw and extract with `signoff extract signoff/core.toml core` when the layout script or the core's schematic is newer), and every printed line names the view. `VIEW=schematic` simulates the core's schematic instead. A whole-mixer run takes about 10 CPU minutes. `make signoff` runs the project's sign-off, `make layout` draws the core into `build/gds/core.gds`, and `make crossings` runs each block's shortest bench at the corners that the locked ones never pair (see `doc/crossings.md`, about 18 minutes on 8 cores). `make record-offset` runs the dac bench over 50 mismatch draws at each corner and writes `doc/offset_record.md`, the spread of the untrimmed offset against the trim reach (about 80 minutes on 8 cores).
 
 ## Sign-off
 
