@@ -231,7 +231,7 @@ The landed design was reviewed with its core drawn and extracted, on a clean clo
      - Samples 1 and 5 of seed 2027 at slow stopped the whole bench at 24.05 and 28.0 ns, during the power-up, with a time step too small on the tail cascode npn. bias_rf rises some 15 ns before the PTAT mirror feeds tail_drive, so the grounded loop capacitor held the cascode's collector 1 V under its base, and its emitter node had no other path. The offset row was signed off only for the draws that started.
      - serious
      - The tail loop capacitor returns to bias_rf, which lifts tail_drive with the cascode's base, so the cascode's base-collector junction stays reverse biased through the ramp. Device count and order are unchanged. A power-up bench holds the whole bench's instances, ramp, clock, reset and step control up to the LO start, and prints the core tail current only when its two 10 ns halves before the LO start agree within 1 %.
-     - the project's own powerup row, 2 mA or more with 20 draws at three corners. With seed 2027 at slow, 5 of 7 draws started before the change and 7 of 7 after. Over the row's 20 draws, 20, 19 and 20 started at typical, slow and fast before the change (slow sample 11 stopped at 22 ns on the RF follower) and 60 of 60 after, with 2.21 to 4.38 mA (signoff sim powerup --samples 20 -j 2 on the bias of commits 6ef6442 and 8577c0d, extracted core). Scratch whole-bench runs of samples 1 and 5 at slow with the bias of commit 8577c0d calibrate to codes 26 and 43, with 2.79 and 0.90 mV after trim and a gain of 10.53 and 10.79 dB (extracted core).
+     - the project's own powerup row, 2 mA or more with 20 draws at three corners. With seed 2027 at slow, 5 of 7 draws started before the change and 7 of 7 after. Over the row's 20 draws, 20, 19 and 20 started at typical, slow and fast before the change (slow sample 11 stopped at 22 ns on the RF follower) and 60 of 60 after, with 2.21 to 4.38 mA (signoff sim powerup --samples 20 -j 2 on the bias of commits 6ef6442 and 8577c0d, extracted core). Scratch whole-bench runs of samples 1 and 5 at slow with the bias of commit 8577c0d calibrate to codes 26 and 43, with 2.79 and 0.90 mV after trim and a gain of 10.53 and 10.79 dB (extracted core). In the sign-off run of a clean clone of commit aeeae52, with the settled dac bench's smaller DAC reference, 58 of 60 draws powered up. Typical sample 11 and slow sample 18 stopped at 14.05 and 26.0 ns on the self-heating of xq_ptat1 and the RF follower, which is not mended, and the powerup row stands in the pending list.
    * - D4
      - The stability bench failed a run on any "singular matrix" in its log, so at fast_slow_passives and slow_hbt_hot_ss it stopped in the tail loop's first operating point although dynamic gmin stepping then converged, and it never ran the replica loop.
      - moderate

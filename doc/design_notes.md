@@ -22,6 +22,7 @@ These notes keep what we learned while building Slarim on transistors: every des
 - **Tail current with temperature.** The tail reference ran at 7.5 times lower density than the tails, so the tails lost a delta-VBE that grows when hot. With the slow HBT at 85 C the tails fell to 2.3 mA and the gain to 1.1 to 2 dB, while the flat and VBE/R mix left them 13 to 29% high at -20 C. The tails now copy a PTAT current through a reference at their own density, with its collector held at their level by a cascode from bias_rf. They carry 2.4 mA at slow and -20 C and 3.0 mA at slow and 85 C, and the gain at slow and 85 C is 6.7 dB (mixer bench, extracted core, run outside CI).
 - **LO start at 3.135 V and 85 C.** With the diode gone, the mixer bench at tt and ff, 3.135 V and 85 C still stopped on the step into the LO start at 70 ns, with a NaN in the self-heating of whichever npn the solver checked first. It stopped on the RF follower, then with selft=0 there on the replica, then on a buffer follower, with a 2 kohm collector resistor, at Nx=2 and with the schematic core. Every node is steady up to that step. The mixer and headroom decks now use trapezoidal steps, which run through and read the gain at typical 0.08 dB above gear (12.48 against 12.40 dB, mixer bench, extracted core).
 - **Tail cascode at power-up.** Two of seven mismatch draws of seed 2027 at slow (samples 1 and 5) stopped the whole bench at 24.05 and 28.0 ns with a time step too small on the tail cascode npn, and the power-up bench stops on the same draws at the same times. bias_rf rises from about 12 ns, some 15 ns before the PTAT mirror feeds tail_drive, while the grounded 1 pF loop capacitor held tail_drive near 0.17 V. The cascode's base then rose 0.8 to 1 V above its collector and its emitter, whose node has no other path while the tail reference is off. Both junctions conducted, up to 78 uA of base current, and the solver stalled where the collector current swung by up to 0.7 mA from one step to the next (scratch copies of the power-up runs of samples 1 and 5 with the cascode's nodes saved). The cascode was then at most 0.17 K above ambient, so self-heating is not the cause, although the stall sits in the self-heating model. The loop capacitor now returns to bias_rf instead of ground, which lifts tail_drive with the cascode's base. Its base-collector junction then stays 0.04 V or more reverse biased through the ramp, its base current stays under 1.1 uA, and both draws power up and calibrate in the whole bench (codes 26 and 43, 2.79 and 0.90 mV after trim, 10.53 and 10.79 dB, scratch runs of the whole bench's control on the power-up runs' netlists). Over 20 draws of the power-up row a corner, 20, 19 and 20 started at typical, slow and fast before the change, where slow sample 11 stopped at 22 ns on the RF follower, and all 60 after (signoff sim, extracted core). The device count and order are unchanged, so every mismatch draw is the same. The tail loop's margin rose and the replica loop's fell by about 3 degrees at every corner, to 71.3 degrees or more (stability bench, see the crossings record).
+- **Power-up stalls left.** Those 60 of 60 were on the bias and DAC of the power-up change alone. With the smaller DAC reference of the settled dac bench merged in (commit aeeae52), two draws of the power-up row stopped in the sign-off run of a clean clone: typical sample 11 at 14.05 ns on the PTAT device xq_ptat1 and slow sample 18 at 26.0 ns on the RF follower, each with a time step too small in the self-heating model while the device passes near zero current. The smaller reference changes its own devices' draws, which scale with their size, and the currents through the start-up, so the solver's steps take another path. These stalls are not mended, and the row stands in the pending list.
 - **Start-up bench mismatch.** The started-state reference first used a second copy of the bias, which drew its own mismatch, so seed 2 printed no settle time. Both analyses now run on the same instances.
 
 ### IF buffer and DAC
