@@ -25,34 +25,35 @@ Slarim is a 122 GHz subharmonic down-conversion mixer IP for a single-chip radar
 
 ## Results
 
-The core is drawn (`layout/core.py`, below) and every figure of this table comes from its extracted netlist, with every other block on the schematic. The figures were read from the sign-off run that `.ci/run` made on a clean clone of commit 13c1b07, at the three corners of the locked limits (typical: tt, 3.3 V, 27 C; slow: ss, 3.135 V, -20 C, wcs passives and HBT; fast: ff, 3.465 V, 85 C, bcs). Mismatch rows use 5 fixed seeds a corner, the comparator 15.
+The core is drawn (`layout/core.py`, below) and every figure of this table comes from its extracted netlist, with every other block on the schematic. The figures were read from the sign-off run that `.ci/run` made on a clean clone of commit aeeae52, at the three corners of the locked limits (typical: tt, 3.3 V, 27 C; slow: ss, 3.135 V, -20 C, wcs passives and HBT; fast: ff, 3.465 V, 85 C, bcs). Every short bench powers up for 160 ns before its LO starts and every figure passed its settling check over two half-windows. Mismatch rows use 5 fixed seeds a corner, the comparator 15 and the power-up 20.
 
 | Row | Limit | Typical | Slow | Fast | Bench | Status |
 |---|---|---|---|---|---|---|
-| Gain after self-calibration | 6 dB or more | 12.76 dB | 10.60 dB | 14.06 dB | whole | met |
-| Gain at the reset code | 6 dB or more (stretch 12) | 12.35 dB | 9.06 dB | 13.87 dB | mixer | met, stretch met |
-| Gain at the reset code, slow at 85 C | 6 dB or more | | 6.55 dB | | mixer | met |
-| Gain at the reset code, fast at 3.135 V | 6 dB or more | | | 13.24 dB | mixer | met |
-| Gain at -34 minus gain at -22 dBm | within 1 dB | 0.16 dB | | | compression | met |
-| Gain drop with the LO halved | 3 dB or less | 2.43 dB | | | lo_drive | met |
+| Gain after self-calibration | 6 dB or more | 12.84 dB | 10.76 dB | 14.20 dB | whole | met |
+| Gain at the reset code | 6 dB or more (stretch 12) | 12.85 dB | 10.77 dB | 14.22 dB | mixer | met, stretch met |
+| Gain at the reset code, slow at 85 C | 6 dB or more | | 7.43 dB | | mixer | met |
+| Gain at the reset code, fast at 3.135 V | 6 dB or more | | | 13.63 dB | mixer | met |
+| Gain at -34 minus gain at -22 dBm | within 1 dB | 0.11 dB | | | compression | met |
+| Gain drop with the LO halved | 3 dB or less | 2.93 dB | | | lo_drive | met |
 | Supply current | 20 mA or less | 12.3 mA | | | whole | met |
-| IF offset after trim, worst of 5 samples | 20 mV or less | 4.5 mV | 3.5 mV | 5.3 mV | whole | met |
-| IF offset before trim, worst of 5 samples | printed | 106 mV | 90 mV | 107 mV | whole | printed |
+| IF offset after trim, worst of 5 samples | 20 mV or less | 3.0 mV | 3.1 mV | 3.3 mV | whole | met |
+| IF offset before trim, worst of 5 samples | printed | 101 mV | 87 mV | 98 mV | whole | printed |
 | Calibration cycles | 16 or fewer | 13 | 13 | 13 | whole | met |
-| Decision settled before its sampling edge | 0.4 ns or more | 1.25 ns | 1.18 ns | 1.30 ns | whole | met |
-| 500 MHz clock leakage at the IF | 1 mV or less | 0.004 mV | 0.006 mV | 0.002 mV | whole | met |
-| Tail current drift from reset release to the end of the run, worst of the nominal run and 5 samples | 1 % or less | 0.22 % | 0.35 % | 0.14 % | whole | met |
-| DAC reach below / above code 32 | 100 mV or more | 113 / 111 mV | 105 / 104 mV | 122 / 120 mV | dac | met |
-| DAC LSB | 4 mV or less | 3.56 mV | 3.32 mV | 3.84 mV | dac | met |
+| Decision settled before its sampling edge | 0.4 ns or more | 1.37 ns | 1.18 ns | 1.17 ns | whole | met |
+| 500 MHz clock leakage at the IF | 1 mV or less | 0.004 mV | 0.005 mV | 0.002 mV | whole | met |
+| Tail current drift from reset release to the end of the run, worst of the nominal run and 5 samples | 1 % or less | 0.15 % | 0.26 % | 0.09 % | whole | met |
+| Core tail current at the LO start, least of 20 power-up draws | 2 mA or more | 2.76 mA, 19 of 20 | 2.21 mA, 19 of 20 | 3.48 mA, 20 of 20 | powerup | missed, two draws stop (pending) |
+| DAC reach below / above code 32 | 100 mV or more | 118.6 / 114.8 mV | 115.4 / 111.8 mV | 125.4 / 121.5 mV | dac | met |
+| DAC LSB | 4 mV or less | 3.70 mV | 3.61 mV | 3.92 mV | dac | met |
 | Comparator offset, sigma of 15 samples | 4 mV or less | 1.81 mV | 1.91 mV | 1.69 mV | comparator | met |
-| Least HBT VCE at 3.135 V, -20 C | 0.5 V or more | 0.527 V | 0.559 V | 0.520 V | headroom | met |
-| Least HBT VCE at 3.135 V, 85 C | 0.5 V or more | 0.517 V | 0.547 V | 0.508 V | headroom | met |
-| Greatest HBT VCE at 3.465 V, -20 and 85 C | 1.5 V or less | 1.33 V | 1.29 V | 1.33 V | headroom | met |
-| Least phase margin of the two bias loops | 45 degrees or more | 77.3 deg | 81.5 deg | 74.5 deg | stability | met |
+| Least HBT VCE at 3.135 V, -20 C | 0.5 V or more | 0.541 V | 0.565 V | 0.526 V | headroom | met |
+| Least HBT VCE at 3.135 V, 85 C | 0.5 V or more | 0.519 V | 0.537 V | 0.509 V | headroom | met |
+| Greatest HBT VCE at 3.465 V, -20 and 85 C | 1.5 V or less | 1.32 V | 1.29 V | 1.32 V | headroom | met |
+| Least phase margin of the two bias loops | 45 degrees or more | 74.3 deg | 78.6 deg | 71.3 deg | stability | met |
 | Bias settled after a 1 us ramp | 100 ns or less | 0 ns | 0.5 ns | 0 ns | startup | met |
-| DSB noise figure, estimate | 15 dB or less (stretch) | 20.5 dB | 23.3 dB | 19.5 dB | noise | missed |
+| DSB noise figure, estimate | 15 dB or less (stretch) | 20.0 dB | 21.6 dB | 19.1 dB | noise | missed |
 
-In that run the tail drift row judged typical alone, because it named no corners; its slow and fast figures are the values that the same run's whole bench printed, and the row names all three corners since. The drawn core passes DRC and LVS, and `signoff run signoff/core.toml` gave SIGNOFF PASS in the same CI run. The crossings that the locked corners do not pair are recorded in `doc/crossings.md`. The plots show the whole bench at typical, without and with mismatch, and are made by `tools/plot_whole.py` from that run's waveforms.
+The drawn core passes DRC and LVS, and `signoff run signoff/core.toml` gave SIGNOFF PASS in the same CI run. The models configuration ends SIGNOFF OPEN, because two of the 60 power-up draws still stop while the bias starts and the model, the logic's benches and the flow are not built. The untrimmed offset over many draws is recorded in `doc/offset_record.md`, and the crossings that the locked corners do not pair in `doc/crossings.md`, whose mixer, headroom and dac figures predate the settled benches. The plots show the whole bench at typical, without and with mismatch, from an earlier run (commit 13c1b07, LO at 120 ns and reset released 3 ns after it) and are made by `tools/plot_whole.py`.
 
 ![core layout](doc/core_layout.png)
 

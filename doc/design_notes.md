@@ -147,25 +147,25 @@ One ngspice thread a run, extracted core and every other block on the schematic.
 | compression | two runs of 167 ns | 305 s in all, 156 s for the run at -22 dBm | 40,200 at -22 dBm | 1 |
 | lo_drive | two runs of 167 ns | 286 s in all, 131 s for the run at half LO | 36,100 at half LO | 1 |
 | headroom | 167 ns, trapezoidal steps | 100 to 135 s (`signoff sim` of commit 56833ac) | 28,700 to 29,700 | 12 |
-| dac | three runs of 165 ns, one a code | 306 to 330 s in all, 101 to 115 s a run | 28,000 to 28,600 a run | 3 |
+| dac | three runs of 165 ns, one a code, trapezoidal steps | 70 to 224 s elapsed in all (CI run of commit aeeae52); 306 to 330 s with gear steps before | 15,400 to 15,500 for the last code | 3, and 3 more for the planted fault |
 | comparator | 60 ns | 21 to 27 s | | 45 |
 | noise | 167 ns and four .noise points | 142 to 163 s elapsed a run, from its log (its analysis count covers only the .noise part) | | 3 |
 | startup | 2.3 us | 5 to 7 s wall a run, from its run folder's file times | | 3 |
 | stability | .ac and two operating points a loop | under 1.1 s a loop | | 3 |
-| powerup | 120 ns, no LO | 20 to 30 s (23 s alone at slow), from signoff sim of commit 8577c0d with 20 draws a corner at -j 2 | 7,700 | 3 nominal and 60 mismatch |
+| powerup | 120 ns, no LO | 20 to 30 s (23 s alone at slow), from signoff sim of commit 8577c0d with 20 draws a corner at -j 2; 8 to 58 s in the CI run of commit aeeae52 | 7,700 | 3 nominal and 60 mismatch |
 
 The 90 ns of power-up added before the LO cost the mixer bench about a fifth more time points (27,800 to 28,800 against 23,400 to 24,300), and the dac bench, which now powers up once for each code, about twice its points (about 84,000 against 39,500 to 40,700). The whole bench's two-period offset windows added 6 ns with the LO running, about 8 to 15 % of its points against the CI run of commit 13c1b07. The whole bench misses the 6 CPU minute aim at typical by 57 to 77 % on that machine, and by about 45 % in the run of commit 1ab7232. The 20 ns of bias settling before the LO added about 1 % of time points. Before the gain window grew from one to two IF periods it took 466 to 596 s in CI (commit 4671119). The looser step control for the search met the aim (274 to 327 s at typical in the CI run of commit a94ec52) but read the offset of mismatch draws wrong (see the benches above).
 
-| CI phase | Wall time |
-|---|---|
-| Set-up, the SAR library, the layout and the probes | 19 s |
-| Sign-off runs of the models configuration | 2037 s |
-| Its planted fault | 188 s |
-| The core configuration, DRC, LVS, extraction, runs and fault | 102 s |
-| The tests | 84 s |
-| All of `.ci/run` | 40.5 min |
+| CI phase | Wall time, commit 13c1b07 | Wall time, commit aeeae52 |
+|---|---|---|
+| Set-up, the SAR library, the layout and the probes | 19 s | about 40 s |
+| Sign-off runs of the models configuration | 2037 s | 2756 s |
+| Its planted fault | 188 s | 291 s |
+| The core configuration, DRC, LVS, extraction, runs and fault | 102 s | 235 s |
+| The tests | 84 s | 302 s |
+| All of `.ci/run` | 40.5 min | 60 min |
 
-The phases come from a time stamp on each line of the run's output. The set-up time is that of a machine whose packages were already installed. The run on commit a94ec52, with the search at trtol 70, took 30.1 minutes, with the models configuration's runs at 1424 s, and the run on commit 1ab7232 took 38.1 minutes.
+The phases come from a time stamp on each line of the run's output. The run of commit aeeae52 shared the machine with the offset record at the lowest priority, and its last 8 minutes with a second CI run, so its times are an upper bound; in it the whole bench took 540 to 951 s a run. It ended SIGNOFF FAIL on the two power-up draws that stop, now in the pending list. The set-up time is that of a machine whose packages were already installed. The run on commit a94ec52, with the search at trtol 70, took 30.1 minutes, with the models configuration's runs at 1424 s, and the run on commit 1ab7232 took 38.1 minutes.
 
 ### Where the whole bench's time goes
 
