@@ -90,6 +90,7 @@ These notes keep what we learned while building Slarim on transistors: every des
 
 - The LO-driven part of the draw is the RF pair's. The I quad's own offset (-37.6 mV) is cut to about a third by switching, as the architecture expects, but the RF pair's area mismatch, which does nothing with the LO off, adds about -77 mV once the LO runs.
 - Two paths carry it. The pair's VBE mismatch across the degeneration resistor moves DC current from one side to the other, and the DC term of the switching product turns that into IF offset. That term depends on the phase between the rows: with the Q phases moved by -10 and +10 degrees the RF pair's share reads -96.1 and -63.5 mV. With the degeneration resistor in series with an ideal 600 fF capacitor (scratch only), which leaves each side with its own tail's DC current, the RF pair still gives -64.9 mV, and moving the Q phases by +10 degrees changes that by only 2.5 mV. With 10 pF from each RF base to ground as well, which shorts the bases at the LO's second harmonic, it falls to -7.4 mV. So most of it is LO self-mixing: the stacked node above the RF pair rides at twice the LO, the RF devices couple that ripple back into their bases, unequally once their areas (and so their junction capacitances) differ, and the pair then converts the difference like an RF signal at 122 GHz, in band.
+- **The offset record.** `make record-offset` runs the dac bench over 50 fixed seeds a corner (`doc/offset_record.md`). The dac and whole benches draw the same mismatch for a seed: at commit aeeae52 the dac bench's offset at code 32 and the whole bench's offset before trim in the CI run agree within 0.2 mV in magnitude for typical samples 1 and 3 (101.15 against 101.11 mV, 17.30 against 17.16 mV) and slow samples 1 to 4 (87.00 against 86.83, 13.10 against 13.05, 10.77 against 10.60, 10.78 against 10.85 mV). The record run of commit 529370a shared the machine with two CI runs at the lowest priority and was stopped when the session's time ran out, after 50 draws at typical and 39 at slow, with none at fast. Typical samples 2, 4, 5 and 16 were killed by the sign-off's time limit for a run while starved, and were rerun by hand from the same decks. Typical sample 16 then stopped at 20.4 ns, during the power-up, with a time step too small on the RF follower, the stall that the power-up row lists, so the record counts it as a failed run. Over the 49 draws at typical the untrimmed offset is 28.8 mV sigma and 31.0 mV rms, 98.6 mV at three sigma about the mean against the budget of 60 mV, with no draw beyond the reach (0 to 7.3 % at 95 %), and at slow 26.6 mV sigma over 39 draws.
 - The core is not changed for it yet. A 122 GHz ripple at the RF bases can't be filtered without filtering the RF, so the remedies lie in the core: less second-harmonic ripple on the RF collectors, or a pair whose coupling from collector to base is smaller against its gain. Each moves the drawn core and the gain. The spread that the trim must cover is in the offset record.
 
 ## Drawn core
