@@ -53,7 +53,7 @@ The core is drawn (`layout/core.py`, below) and every figure of this table comes
 | Bias settled after a 1 us ramp | 100 ns or less | 0 ns | 0.5 ns | 0 ns | startup | met |
 | DSB noise figure, estimate | 15 dB or less (stretch) | 20.0 dB | 21.6 dB | 19.1 dB | noise | missed |
 
-The drawn core passes DRC and LVS, and `signoff run signoff/core.toml` gave SIGNOFF PASS in the same CI run. The models configuration ends SIGNOFF OPEN, because two of the 60 power-up draws still stop while the bias starts and the model, the logic's benches and the flow are not built. The untrimmed offset over many draws is recorded in `doc/offset_record.md`, and the crossings that the locked corners do not pair in `doc/crossings.md`, whose mixer, headroom and dac figures predate the settled benches. The plots show the whole bench at typical, without and with mismatch, from an earlier run (commit 13c1b07, LO at 120 ns and reset released 3 ns after it) and are made by `tools/plot_whole.py`.
+The drawn core passes DRC and LVS, and `signoff run signoff/core.toml` gave SIGNOFF PASS in the same CI run. In that run the models configuration ended SIGNOFF FAIL on one item alone, two of the 60 power-up draws that stop while the bias starts, which now stand in the pending list beside the model, the logic's benches and the flow that are not built yet. The untrimmed offset over many draws is recorded in `doc/offset_record.md`, and the crossings that the locked corners do not pair in `doc/crossings.md`, whose mixer, headroom and dac figures predate the settled benches. The plots show the whole bench at typical, without and with mismatch, from an earlier run (commit 13c1b07, LO at 120 ns and reset released 3 ns after it) and are made by `tools/plot_whole.py`.
 
 ![core layout](doc/core_layout.png)
 
