@@ -24,9 +24,14 @@ xm_core core_gate flat_gate core_source vcc sg13_hv_pmos w=20u l=1u ng=1 as=6.8p
 c_flat_gate flat_gate gnd 5f ; wire estimate
 
 * START-UP
+* The start-up lifts the core gate, so the shift diode and the PTAT cascode turn on together and
+* hold the PTAT collectors near the core base. Lifting the core base instead left the cascode off
+* while the PTAT devices saturated, which stalled a mismatch draw's power-up in the self-heating
+* model. The long sense device holds start high until the core gate is near its level, so the core
+* is up in about 25 ns.
 xm_pullup start gnd vcc vcc sg13_hv_pmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; 5 uA, the only standing cost of the start-up
-xm_sense start core_gate gnd gnd sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; pulls start to ground once the core gate is up
-xm_inject flat_gate start core_base gnd sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; draws the flat diode into the unit device while start is high
+xm_sense start core_gate gnd gnd sg13_hv_nmos w=2u l=16u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; long, so it overcomes the pull-up only once the core gate is near its 1.8 V
+xm_inject flat_gate start core_gate gnd sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; draws the flat diode into the core gate while start is high
 
 * PTAT COPY
 * The copy leg repeats the PTAT leg device for device, with its collectors held at the same level
@@ -68,19 +73,22 @@ xc_tail_drive tail_drive bias_rf cap_cmim w=25.8u l=25.8u ; 1 pF, dominant pole 
 * An NMOS follower needs about 1.3 V of gate drive here at -20 C because of body effect, which
 * leaves the replica PMOS no headroom at 3.135 V. The follower is an npn with a resistor in its
 * collector and a flat sink below it, so it always carries 0.25 to 0.3 mA. A diode in its collector
-* carried too little current and stalled the self-heating model at 85 C.
+* carried too little current and stalled the self-heating model at 85 C. At power-up the drive
+* capacitor sets how fast the follower's base rises, and the collector resistor how much current
+* the follower can give bias_rf's 3 pF. With 1.5 pF and 3 kohm the base ran 1 V above bias_rf and
+* the follower saturated, which stalled two mismatch draws at slow.
 xr_replica_source vcc replica_source gnd rppd w=4u l=2.54u ; 0.15 V at 825 uA
 xm_replica replica_drive flat_gate replica_source vcc sg13_hv_pmos w=206u l=1u ng=9 as=42.57p ad=42.57p ps=232.6u pd=232.6u ; 825 uA, 0.55 of the density of the Nx=1 RF device at 1.5 mA
 xr_replica_shift replica_drive replica_collector gnd rppd w=1u l=2.56u ; 0.73 kohm, 0.6 V drop keeps the replica VCE near 1 V
 xq_replica replica_collector bias_rf replica_emitter gnd npn13G2 Nx=1 ; VBE replica of the RF pair
 xr_replica replica_emitter gnd gnd rppd w=2u l=6.43u ; 0.86 kohm, 0.71 V at 825 uA gives the tails 0.5 V at 85 C
 xq_rf_follower follower_collector replica_drive bias_rf gnd npn13G2 Nx=1 ; drives bias_rf
-xr_rf_drop vcc follower_collector gnd rppd w=1u l=11.4u ; 3 kohm, 0.75 to 0.9 V keeps the follower VCE under 1.5 V
+xr_rf_drop vcc follower_collector gnd rppd w=1u l=7.6u ; 2 kohm, 0.5 to 0.6 V keeps the follower VCE under 1.5 V and lets it carry 1.1 mA at power-up
 xm_rf_sink bias_rf sink_gate gnd gnd sg13_hv_nmos w=40u l=2u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u ; 0.37 to 0.46 mA, 20 times the sink diode
 xr_sink_source vcc sink_source gnd rppd w=1u l=28.92u ; 0.15 V at 20 uA
 xm_sink_source sink_gate flat_gate sink_source vcc sg13_hv_pmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u ; 20 uA flat copy
 xm_sink_diode sink_gate sink_gate gnd gnd sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; sink diode
-xc_replica_drive replica_drive gnd cap_cmim w=31.6u l=31.6u ; 1.5 pF, dominant pole of the replica loop
+xc_replica_drive replica_drive gnd cap_cmim w=54.8u l=54.8u ; 4.5 pF, dominant pole of the replica loop, slews the drive at 0.18 V/ns so the follower keeps up
 xc_rf bias_rf gnd cap_cmim w=44.7u l=44.7u ; 3 pF against RF ripple
 
 * ROW LEVELS
