@@ -84,11 +84,15 @@ def db(ratio):
     return 20 * math.log10(ratio)
 
 
+def agree(name, first, second, tolerance, window="its window"):
+    """Fails unless a figure's values over the two halves of its window agree within tolerance."""
+    if not abs(first - second) <= tolerance:
+        raise MeasureError(f"{name} has not settled: {first:.6g} and {second:.6g} over the halves of "
+                           f"{window}, {tolerance:g} allowed")
+
+
 def settled(name, figure, start, stop, tolerance):
     """figure(start, stop) over the whole window, once its values over the two halves agree within tolerance."""
     middle = (start + stop) / 2
-    first, second = figure(start, middle), figure(middle, stop)
-    if not abs(first - second) <= tolerance:
-        raise MeasureError(f"{name} has not settled: {first:.6g} and {second:.6g} over the halves of "
-                           f"{1e9 * start:g} to {1e9 * stop:g} ns, {tolerance:g} allowed")
+    agree(name, figure(start, middle), figure(middle, stop), tolerance, f"{1e9 * start:g} to {1e9 * stop:g} ns")
     return figure(start, stop)

@@ -8,7 +8,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
-from measure import MeasureError  # noqa: E402
+from measure import MeasureError, agree  # noqa: E402
 
 IF_HZ = 0.5e9
 RF_HZ = 122.5e9
@@ -171,9 +171,7 @@ def headroom(folder):
             if key not in halves:
                 raise MeasureError(f"{path} gives no {key}")
         first, second = (scale * halves[key] for key in keys)
-        if not abs(first - second) <= tolerance:
-            raise MeasureError(f"{name} has not settled: {first:.6g} and {second:.6g} over the halves of its window, "
-                               f"{tolerance:g} allowed")
+        agree(name, first, second, tolerance)
         figures[name] = pick(first, second) if pick else (first + second) / 2
     return figures
 
