@@ -221,7 +221,7 @@ The landed design was reviewed with its core drawn and extracted, on a clean clo
      - The short benches started the LO and RF at 70 ns and read their figures from 72 to 79 ns, while the bias was still powering up with a time constant of about 15 ns. At slow the core tails carried 2.31 mA where they settle at 2.54 mA, and the mixer gain read 9.06 dB where it settles at 10.6 dB. The dac bench read the LSB about 10 % low at slow, and no measure checked its own settling.
      - serious
      - Every LO-driven short bench powers up for 160 ns before the LO, where the tail is within 0.03 % at every corner, and the dac bench holds each code from power-up in a run of its own. Each figure is read over a window of whole periods whose two halves must agree within a stated tolerance, or the post script fails the run, and the dac and headroom benches print through the post script. Settled, the LSB at fast left no margin, so both shares of the DAC reference are 3 % smaller.
-     - Settling tests in tests/test_measure.py for every figure of the mixer, compression, lo_drive, noise, dac, headroom and whole benches (settled, drifting up and down, a missing input). `signoff sim` runs of each bench at the corners and conditions of its rows, and of the whole bench nominal at typical, listed with the settled figures in the design notes.
+     - Settling tests in tests/test_measure.py for every figure of the mixer, compression, lo_drive, noise, dac, headroom and whole benches (settled, drifting up and down, a missing input). `signoff sim` runs of each bench at the corners and conditions of its rows, and of the whole bench nominal at typical, listed with the settled figures in the design notes. ``make crossings`` on commit 079a3a6 with the settled benches and the mended power-up: every row met at every crossing, the least gain 6.04 dB at slow_hbt_hot_ss and 3.135 V and the least VCE when hot 0.505 V at fast_cold_high, where the unsettled benches had missed with 5.92 and 0.498 V (crossings record).
    * - D2
      - The first mismatch draw needed codes 5 to 9 at every corner (106.4, 89.6 and 106.7 mV before trim at typical, slow and fast in the sign-off run of commit 6ef6442), and the untrimmed offset over the sign-off's draws and 13 more was about 39 mV rms, twice the architecture's budget of 60 mV at three sigma, against a trim reach of 104 to 122 mV.
      - serious
@@ -231,12 +231,12 @@ The landed design was reviewed with its core drawn and extracted, on a clean clo
      - Samples 1 and 5 of seed 2027 at slow stopped the whole bench at 24.05 and 28.0 ns, during the power-up, with a time step too small on the tail cascode npn. bias_rf rises some 15 ns before the PTAT mirror feeds tail_drive, so the grounded loop capacitor held the cascode's collector 1 V under its base, and its emitter node had no other path. The offset row was signed off only for the draws that started.
      - serious
      - The tail loop capacitor returns to bias_rf, which lifts tail_drive with the cascode's base, so the cascode's base-collector junction stays reverse biased through the ramp. Device count and order are unchanged. A power-up bench holds the whole bench's instances, ramp, clock, reset and step control up to the LO start, and prints the core tail current only when its two 10 ns halves before the LO start agree within 1 %.
-     - the project's own powerup row, 2 mA or more with 20 draws at three corners. With seed 2027 at slow, 5 of 7 draws started before the change and 7 of 7 after. Over the row's 20 draws, 20, 19 and 20 started at typical, slow and fast before the change (slow sample 11 stopped at 22 ns on the RF follower) and 60 of 60 after, with 2.21 to 4.38 mA (signoff sim powerup --samples 20 -j 2 on the bias of commits 6ef6442 and 8577c0d, extracted core). Scratch whole-bench runs of samples 1 and 5 at slow with the bias of commit 8577c0d calibrate to codes 26 and 43, with 2.79 and 0.90 mV after trim and a gain of 10.53 and 10.79 dB (extracted core). In the sign-off run of a clean clone of commit aeeae52, with the settled dac bench's smaller DAC reference, 58 of 60 draws powered up. Typical sample 11 and slow sample 18 stopped at 14.05 and 26.0 ns on the self-heating of xq_ptat1 and the RF follower, which the next change mends: the start-up lifts the core gate rather than the core base, so the PTAT devices no longer saturate while their cascode is off, and the RF follower's collector resistor (2 kohm) and drive capacitor (4.5 pF) let it keep bias_rf up with its base at power-up (design notes, bias). Device count and order are unchanged. With the change, 60 of 60 draws of the powerup row started with an 8 um start-up sense device, and 20 of 20 at slow with the 16 um one that was kept, whose tail drift between the halves is 0.44 to 0.57 % at slow (signoff sim powerup --samples 20, extracted core); the stability bench gives 84.2 degrees or more for both loops at three corners.
+     - the project's own powerup row, 2 mA or more with 20 draws at three corners. With seed 2027 at slow, 5 of 7 draws started before the change and 7 of 7 after. Over the row's 20 draws, 20, 19 and 20 started at typical, slow and fast before the change (slow sample 11 stopped at 22 ns on the RF follower) and 60 of 60 after, with 2.21 to 4.38 mA (signoff sim powerup --samples 20 -j 2 on the bias of commits 6ef6442 and 8577c0d, extracted core). Scratch whole-bench runs of samples 1 and 5 at slow with the bias of commit 8577c0d calibrate to codes 26 and 43, with 2.79 and 0.90 mV after trim and a gain of 10.53 and 10.79 dB (extracted core). In the sign-off run of a clean clone of commit aeeae52, with the settled dac bench's smaller DAC reference, 58 of 60 draws powered up. Typical sample 11 and slow sample 18 stopped at 14.05 and 26.0 ns on the self-heating of xq_ptat1 and the RF follower, which the next change mends: the start-up lifts the core gate rather than the core base, so the PTAT devices no longer saturate while their cascode is off, and the RF follower's collector resistor (2 kohm) and drive capacitor (4.5 pF) let it keep bias_rf up with its base at power-up (design notes, bias). Device count and order are unchanged. With the change, 60 of 60 draws of the powerup row started with an 8 um start-up sense device, and 60 of 60 with the 16 um one that was kept, whose tail drift between the halves is 0.44 to 0.57 % at slow and 0.13 to 0.33 % at typical and fast (signoff sim powerup --samples 20, extracted core); make crossings powers up and settles at every crossing; the stability bench gives 84.2 degrees or more for both loops at three corners.
    * - D4
      - The stability bench failed a run on any "singular matrix" in its log, so at fast_slow_passives and slow_hbt_hot_ss it stopped in the tail loop's first operating point although dynamic gmin stepping then converged, and it never ran the replica loop.
      - moderate
      - The bench fails a run on a failed source stepping, an aborted analysis, an iteration limit, a time step too small, an ngspice error, a singular matrix that no completed stepping follows, a missing or garbled output, or a tail current under 0.5 mA, and runs every loop before it exits. ngspice's messages go to a file of their own, because they cut a printed value in one run.
-     - tests of the stability bench (a log with a recovered singular matrix passes; a failed gmin and source stepping, a singular matrix with no recovery, an aborted analysis, a missing or garbled output and an unstarted bias fail). Both loops' margins at the three corners and the seven crossings are in the crossings record, 71.3 degrees or more (signoff sim on commit 8577c0d, bias schematic).
+     - tests of the stability bench (a log with a recovered singular matrix passes; a failed gmin and source stepping, a singular matrix with no recovery, an aborted analysis, a missing or garbled output and an unstarted bias fail). Both loops' margins at the three corners and the seven crossings are in the crossings record: 71.3 degrees or more on the bias of commit 8577c0d, and 83.8 degrees or more on the mended power-up bias (make crossings on commit 079a3a6, bias schematic).
    * - D5
      - make sim and make cal simulated the core's schematic and marked each line so, while sign-off judges the extracted core, so the main command printed a gain above the signed-off one.
      - moderate

@@ -24,7 +24,7 @@ These notes keep what we learned while building Slarim on transistors: every des
 - **Tail cascode at power-up.** Two of seven mismatch draws of seed 2027 at slow (samples 1 and 5) stopped the whole bench at 24.05 and 28.0 ns with a time step too small on the tail cascode npn, and the power-up bench stops on the same draws at the same times. bias_rf rises from about 12 ns, some 15 ns before the PTAT mirror feeds tail_drive, while the grounded 1 pF loop capacitor held tail_drive near 0.17 V. The cascode's base then rose 0.8 to 1 V above its collector and its emitter, whose node has no other path while the tail reference is off. Both junctions conducted, up to 78 uA of base current, and the solver stalled where the collector current swung by up to 0.7 mA from one step to the next (scratch copies of the power-up runs of samples 1 and 5 with the cascode's nodes saved). The cascode was then at most 0.17 K above ambient, so self-heating is not the cause, although the stall sits in the self-heating model. The loop capacitor now returns to bias_rf instead of ground, which lifts tail_drive with the cascode's base. Its base-collector junction then stays 0.04 V or more reverse biased through the ramp, its base current stays under 1.1 uA, and both draws power up and calibrate in the whole bench (codes 26 and 43, 2.79 and 0.90 mV after trim, 10.53 and 10.79 dB, scratch runs of the whole bench's control on the power-up runs' netlists). Over 20 draws of the power-up row a corner, 20, 19 and 20 started at typical, slow and fast before the change, where slow sample 11 stopped at 22 ns on the RF follower, and all 60 after (signoff sim, extracted core). The device count and order are unchanged, so every mismatch draw is the same. The tail loop's margin rose and the replica loop's fell by about 3 degrees at every corner, to 71.3 degrees or more (stability bench, see the crossings record).
 - **Power-up stalls left.** Those 60 of 60 were on the bias and DAC of the power-up change alone. With the smaller DAC reference of the settled dac bench merged in (commit aeeae52), two draws of the power-up row stopped in the sign-off run of a clean clone: typical sample 11 at 14.05 ns on the PTAT device xq_ptat1 and slow sample 18 at 26.0 ns on the RF follower, each with a time step too small in the self-heating model. The smaller reference changes its own devices' draws, which scale with their size, and the currents through the start-up, so the solver's steps take another path. Both are mended below.
 - **PTAT devices saturated at power-up.** In a scratch copy of typical sample 11 with the bias nodes saved, the start-up drew the flat diode's gate into the core base, so the unit device and the PTAT bases rose to 0.79 V by 13 ns while the core gate stayed at 0.50 V: the PMOS mirror that lifts the core gate was not on yet, the inject current (83 uA) came from the charge of the flat gate rather than the flat diode (3.7 uA), and the PTAT cascode, whose gate is the core gate, was off. The eight PTAT devices were then saturated with their collectors at 0.02 V, and the solver stalled where their collector current changed sign. The start-up now lifts the core gate, so the shift diode and the PTAT cascode turn on together and the PTAT collectors stay near the core base. With the sense device at its old 1 um length start fell once the core gate reached about 1.2 V, before the core had latched, and the core took about 10 ns longer to come up; the tail's drift between the power-up bench's halves at slow rose from at most 0.62 % (19 draws that ran, before the change) to 0.69 to 0.92 % with an 8 um sense device, and fell to 0.44 to 0.57 % with 16 um (20 draws each, `signoff sim signoff/slarim.toml powerup --corner slow --samples 20`, extracted core). At 16 um start sits at 0.19 to 0.34 V once the core is up, from -20 to 85 C and 3.135 to 3.465 V, 1.4 V or more under the inject device's source (operating points of a scratch copy of slow sample 1). The steady state is otherwise unchanged: typical sample 10 gives 3.355 mA in its tails at 120 ns against 3.356 mA before (scratch runs with the 8 um sense device).
-- **RF follower saturated at power-up.** With the start-up mended, slow samples 5 and 8 stopped at 30.05 and 31.0 ns on the RF follower. In a scratch copy of sample 5 the follower's base, driven by the replica PMOS's 825 uA into 1.5 pF at 0.55 V/ns, ran 1.0 V above bias_rf and 0.93 V above its own collector: its 3 kohm collector resistor let it give bias_rf at most about 0.73 mA, less the flat sink, to slew bias_rf's 3 pF. The follower's base-collector junction was forward biased by up to 0.93 V in that run and the same in sample 8. A 1.5 kohm collector resistor, a 1.5 pF bias_rf capacitor or a 3 pF drive capacitor, each alone, ran both draws through but left 0.74 to 0.86 V on that junction. The collector resistor is now 2 kohm and the drive capacitor 4.5 pF, so the drive slews at 0.18 V/ns and the follower can give 1.1 mA; the junction then peaks at 0.15 to 0.18 V forward (scratch copies of slow samples 5 and 8). The follower's VCE is 0.90 V at 3.135 V and 1.30 V at 3.465 V (slow sample 1, -20 to 85 C), under the 1.5 V that the collector resistor is there for. The replica loop's margin rose to 84.2 to 87.5 degrees and its crossover fell to 28 to 42 MHz (stability bench at three corners). The device count and order are unchanged, so every mismatch draw keeps its random numbers. With these changes all 60 draws of the power-up row started (`signoff sim signoff/slarim.toml powerup --corner typical,slow,fast --samples 20` with the 8 um sense device; the 16 um run above is at slow only), and the start-up bench settles in 0, 0.7 and 0 ns at typical, slow and fast.
+- **RF follower saturated at power-up.** With the start-up mended, slow samples 5 and 8 stopped at 30.05 and 31.0 ns on the RF follower. In a scratch copy of sample 5 the follower's base, driven by the replica PMOS's 825 uA into 1.5 pF at 0.55 V/ns, ran 1.0 V above bias_rf and 0.93 V above its own collector: its 3 kohm collector resistor let it give bias_rf at most about 0.73 mA, less the flat sink, to slew bias_rf's 3 pF. The follower's base-collector junction was forward biased by up to 0.93 V in that run and the same in sample 8. A 1.5 kohm collector resistor, a 1.5 pF bias_rf capacitor or a 3 pF drive capacitor, each alone, ran both draws through but left 0.74 to 0.86 V on that junction. The collector resistor is now 2 kohm and the drive capacitor 4.5 pF, so the drive slews at 0.18 V/ns and the follower can give 1.1 mA; the junction then peaks at 0.15 to 0.18 V forward (scratch copies of slow samples 5 and 8). The follower's VCE is 0.90 V at 3.135 V and 1.30 V at 3.465 V (slow sample 1, -20 to 85 C), and at most 1.425 V at slow_fast_passives, 3.465 V and 85 C, where it is now the greatest VCE of the headroom bench (make crossings, see the crossings record), under the 1.5 V that the collector resistor is there for. The replica loop's margin rose to 84.2 to 87.5 degrees and its crossover fell to 28 to 42 MHz (stability bench at three corners). The device count and order are unchanged, so every mismatch draw keeps its random numbers. With these changes all 60 draws of the power-up row started, with the 8 um sense device and again with the 16 um one (`signoff sim signoff/slarim.toml powerup --corner typical,slow,fast --samples 20`; with 16 um the drift between halves is 0.13 to 0.33 % at typical and fast), and the start-up bench settles in 0, 0.7 and 0 ns at typical, slow and fast.
 - **Start-up bench mismatch.** The started-state reference first used a second copy of the bias, which drew its own mismatch, so seed 2 printed no settle time. Both analyses now run on the same instances.
 
 ### IF buffer and DAC
@@ -32,7 +32,7 @@ These notes keep what we learned while building Slarim on transistors: every des
 - **Buffer pair saturation.** With the pair bases tied to the core loads, the pair fell to 0.37 V collector-emitter at slow, -20 C, 167 mV input and code 0. A 0.28 V level shift (1.4 kohm rppd and a 200 uA sink on each side) fixed it, at the cost of 0.2 mA on each core load.
 - **Buffer gain.** 300/100 ohm with Nx=2 gave 1.88 instead of 2.9, from the device's own emitter resistance and high injection at 1 mA. More emitter area and 95/340 ohm gave 2.42 (7.4 dB), which left the gain at 1.9 dB when hot with the slow HBT. The emitter resistors are now 44 ohm with a PTAT tail, so the device's own emitter resistance scales with rppd and the gain stays a resistor ratio near 4. Compression at typical is 0.15 dB with 40 mV at the buffer input (compression bench, extracted core).
 - **DAC LSB window.** The LSB carries the buffer gain, which drops by about 10% from cold to hot and by 7% from the bcs to the wcs HBT. A DAC reference two thirds flat and one third PTAT holds the LSB at 3.34 to 3.88 mV over the three corners and four crossings, inside 3.23 to 4.0 mV (dac bench, extracted core). A first mix of two thirds PTAT over-corrected (3.11 mV at slow).
-- **DAC LSB, settled.** Read before the bias had settled, the LSB was about 10 % low at slow and 4 % low at fast. Settled and with each code held from power-up, the first reference gave 3.999 mV at fast against the 4.0 mV limit (a review copy of the dac bench powered up for 200 ns). Both shares of the DAC reference are now 3 % smaller (device widths and source resistors), which gives 3.704, 3.606 and 3.917 mV at typical, slow and fast, with a reach of at least 111.8 mV each way (dac bench, `signoff sim signoff/slarim.toml dac --corner typical,slow,fast` at commit 3747818, extracted core). We cut only 3 %, because the reach is the trim's budget against the untrimmed offset. The crossings were not run again after this change.
+- **DAC LSB, settled.** Read before the bias had settled, the LSB was about 10 % low at slow and 4 % low at fast. Settled and with each code held from power-up, the first reference gave 3.999 mV at fast against the 4.0 mV limit (a review copy of the dac bench powered up for 200 ns). Both shares of the DAC reference are now 3 % smaller (device widths and source resistors), which gives 3.704, 3.606 and 3.917 mV at typical, slow and fast, with a reach of at least 111.8 mV each way (dac bench, `signoff sim signoff/slarim.toml dac --corner typical,slow,fast` at commit 3747818, extracted core). We cut only 3 %, because the reach is the trim's budget against the untrimmed offset. `make crossings` on commit 079a3a6 gives 3.53 to 3.93 mV at the seven crossings, with a reach of at least 109.5 mV (crossings record).
 - **DAC unit devices.** The 63 repeated unit devices took about a quarter of the whole bench's time. Each bit is now one device of unit fingers. The kit draws threshold and mobility mismatch over the whole gate area and one width and one length error a device, and 150 draws a bit of both forms gave the same current spread within the 6% that 150 draws resolve (0.33 against 0.34% for bit 5, 1.33 against 1.22% for bit 1, scratch operating-point deck). Any change in the device count shifts the kit's draws for every later device, so fixed-seed samples taken after such a change are new draws.
 - **DAC reference settling.** Units of four w=1u l=2u devices put 2.2 pF of gate on dac_ref, which took 215 ns to settle, and 252 devices slowed every transient. Single w=0.25u l=2u units settle in 19 ns and hold their ratio within 1% over corners.
 - **Buffer offset.** One large pair device a side gave 24 mV rms untrimmed, because the kit draws 10% emitter area per instance whatever Nx. Four Nx=1 instances a side give 12 mV rms.
@@ -59,7 +59,7 @@ These notes keep what we learned while building Slarim on transistors: every des
 - **LO start breakpoint.** A sine source sets no breakpoint where it starts, so the solver stepped across the LO start with a 20 ps step. With bias_rf 15 mV higher that stopped the headroom bench at slow, 3.135 V and 85 C with a NaN in the self-heating of the RF follower, and a smaller follower collector resistor did not help. Every deck with the LO now holds a source whose corner puts a breakpoint at the LO start and another at the RF start. With the earlier bias the mixer gain at typical is the same with and without it (12.4787 dB, scratch runs).
 - **KLU with trap.** With trapezoidal steps and KLU one mismatch draw stopped at 36 ns with a time step too small on the LO input. Without KLU it runs through, and KLU saved no measurable time, so it stays off.
 - **Looser Newton tolerance.** reltol 7e-4 with trtol 1 kept the same step control and cut the Newton iterations by only 7%, for 2% of the time. The cost is in the number of time points, not in convergence.
-- **Stability bench on a recovered warning.** The stability bench failed every run whose log held "singular matrix", so it stopped at fast_slow_passives and slow_hbt_hot_ss in the tail loop's first operating point, although dynamic gmin stepping then converged, the tails carried 3.3 and 4.0 mA and both .ac runs completed. The replica loop was never run after that. The bench now fails a run on what ngspice failed to do: a failed source stepping (which follows a failed gmin stepping), an aborted analysis, an iteration limit, a time step too small, an ngspice error, a singular matrix that no completed stepping follows, a missing or garbled output, or a tail current under 0.5 mA. Every loop is run before the bench exits. ngspice also wrote its messages into the middle of printed values, which cut current_sense in one run at slow_hbt_hot_tt, so the bench now keeps the messages in a file of their own. Both loops run at the three corners and the seven crossings, with 71.3 degrees or more.
+- **Stability bench on a recovered warning.** The stability bench failed every run whose log held "singular matrix", so it stopped at fast_slow_passives and slow_hbt_hot_ss in the tail loop's first operating point, although dynamic gmin stepping then converged, the tails carried 3.3 and 4.0 mA and both .ac runs completed. The replica loop was never run after that. The bench now fails a run on what ngspice failed to do: a failed source stepping (which follows a failed gmin stepping), an aborted analysis, an iteration limit, a time step too small, an ngspice error, a singular matrix that no completed stepping follows, a missing or garbled output, or a tail current under 0.5 mA. Every loop is run before the bench exits. ngspice also wrote its messages into the middle of printed values, which cut current_sense in one run at slow_hbt_hot_tt, so the bench now keeps the messages in a file of their own. Both loops run at the three corners and the seven crossings, with 71.3 degrees or more on the bias of commit 8577c0d and 83.8 degrees or more on the mended power-up bias (crossings record).
 - **Start-up step at fast.** With the PTAT bias the startup bench stopped at fast, 0.5 us into the 1 us ramp, with a time step too small on the self-heating of the PTAT unit device, which was just turning on. The bench now limits its step to 0.2 ns and runs at the three corners and the seven crossings (signoff sim, outside CI).
 - **Q phase fault no longer caught.** The planted slip that feeds the Q row with the I phases dropped the first cut's gain under 6 dB, but the PTAT bias gives 12.48 dB at typical, and with the slip the gain is still 12.27 dB. With a 0.3 V LO the quads switch softly, so the product of two quads on the same phase keeps a strong term at twice the LO. The slip stays in the faults folder as a listed miss, and the planted circuit fault is now a DAC reference drawn at the wrong length, which halves the trim reach.
 - **make sim on the schematic.** make sim and make cal simulated the core's schematic, while sign-off judges the extracted core, so the main command printed a better gain than the signed-off one. Both now extract the drawn core with `signoff extract signoff/core.toml core` as a make step, put the extracted netlist in place of the core's schematic as sign-off does, and stop on a missing or stale extraction rather than fall back to the schematic. VIEW=schematic keeps the schematic on request. At commit fb641ed `make sim` printed 12.84 dB after calibration, 12.18 dB at -22 dBm, 1.10 mV after trim and 12.26 mA at typical, each line marked as the extracted core, the same gain, offset and current as the nominal whole bench of `signoff sim` on that layout.
@@ -92,7 +92,7 @@ These notes keep what we learned while building Slarim on transistors: every des
 
 - The LO-driven part of the draw is the RF pair's. The I quad's own offset (-37.6 mV) is cut to about a third by switching, as the architecture expects, but the RF pair's area mismatch, which does nothing with the LO off, adds about -77 mV once the LO runs.
 - Two paths carry it. The pair's VBE mismatch across the degeneration resistor moves DC current from one side to the other, and the DC term of the switching product turns that into IF offset. That term depends on the phase between the rows: with the Q phases moved by -10 and +10 degrees the RF pair's share reads -96.1 and -63.5 mV. With the degeneration resistor in series with an ideal 600 fF capacitor (scratch only), which leaves each side with its own tail's DC current, the RF pair still gives -64.9 mV, and moving the Q phases by +10 degrees changes that by only 2.5 mV. With 10 pF from each RF base to ground as well, which shorts the bases at the LO's second harmonic, it falls to -7.4 mV. So most of it is LO self-mixing: the stacked node above the RF pair rides at twice the LO, the RF devices couple that ripple back into their bases, unequally once their areas (and so their junction capacitances) differ, and the pair then converts the difference like an RF signal at 122 GHz, in band.
-- **The offset record.** `make record-offset` runs the dac bench over 50 fixed seeds a corner (`doc/offset_record.md`). The dac and whole benches draw the same mismatch for a seed: at commit aeeae52 the dac bench's offset at code 32 and the whole bench's offset before trim in the CI run agree within 0.2 mV in magnitude for typical samples 1 and 3 (101.15 against 101.11 mV, 17.30 against 17.16 mV) and slow samples 1 to 4 (87.00 against 86.83, 13.10 against 13.05, 10.77 against 10.60, 10.78 against 10.85 mV). The first record run, on commit 529370a, was stopped when the session's time ran out, with 50 draws at typical and 39 at slow. The record was run again in full on the bias of commit e1c8918, which mends the power-up stalls, alone on 8 cores (the tree held edits to the design notes and the design review only, so the record names the commit as dirty): 150 draws, none failed, in about 82 minutes. The untrimmed offset is 28.8, 27.0 and 27.1 mV sigma at typical, slow and fast, with means of -11.7, -12.6 and -10.0 mV, so that the mean and three sigma reach 98.1, 93.5 and 91.1 mV against the budget of 60 mV. No draw passes the reach (0 of 50 at each corner, 0 to 7.1 % at 95 %), and the least margin is 26.9 mV, on seed 1 at typical. Over the 88 draws that both runs hold, the offset at code 32 moved by at most 0.02 mV with the power-up mend. Fifty draws bound the share beyond the reach only to 7.1 %, which is not negligible, so the budget stays in the pending list.
+- **The offset record.** `make record-offset` runs the dac bench over 50 fixed seeds a corner (`doc/offset_record.md`). The dac and whole benches draw the same mismatch for a seed: at commit aeeae52 the dac bench's offset at code 32 and the whole bench's offset before trim in the CI run agree within 0.2 mV in magnitude for typical samples 1 and 3 (101.15 against 101.11 mV, 17.30 against 17.16 mV) and slow samples 1 to 4 (87.00 against 86.83, 13.10 against 13.05, 10.77 against 10.60, 10.78 against 10.85 mV). The first record run, on commit 529370a, was stopped when the session's time ran out, with 50 draws at typical and 39 at slow. The record was run again in full on the bias of commit e1c8918, which mends the power-up stalls, alone on 8 cores (the tree held edits to the design notes and the design review only, so the record names the commit as dirty): 150 draws, none failed, in about 72 minutes. The untrimmed offset is 28.8, 27.0 and 27.1 mV sigma at typical, slow and fast, with means of -11.7, -12.6 and -10.0 mV, so that the mean and three sigma reach 98.1, 93.5 and 91.1 mV against the budget of 60 mV. No draw passes the reach (0 of 50 at each corner, 0 to 7.1 % at 95 %), and the least margin is 26.9 mV, on seed 1 at typical. Over the 88 draws that both runs hold, the offset at code 32 moved by at most 0.02 mV with the power-up mend. Fifty draws bound the share beyond the reach only to 7.1 %, which is not negligible, so the budget stays in the pending list.
 - The core is not changed for it yet. A 122 GHz ripple at the RF bases can't be filtered without filtering the RF, so the remedies lie in the core: less second-harmonic ripple on the RF collectors, or a pair whose coupling from collector to base is smaller against its gain. Each moves the drawn core and the gain. The spread that the trim must cover is in the offset record.
 
 ## Drawn core
