@@ -25,7 +25,7 @@ Slarim is a 122 GHz subharmonic down-conversion mixer IP for a single-chip radar
 
 ## Results
 
-The core is drawn (`layout/core.py`, below) and every figure of this table comes from its extracted netlist, with every other block on the schematic. The figures were read from the sign-off run that `.ci/run` made on a clean clone of commit aeeae52, at the three corners of the locked limits (typical: tt, 3.3 V, 27 C; slow: ss, 3.135 V, -20 C, wcs passives and HBT; fast: ff, 3.465 V, 85 C, bcs). Every short bench powers up for 160 ns before its LO starts and every figure passed its settling check over two half-windows. Mismatch rows use 5 fixed seeds a corner, the comparator 15 and the power-up 20.
+The core is drawn (`layout/core.py`, below) and every figure of this table comes from its extracted netlist, with every other block on the schematic. The figures were read from the sign-off run that `.ci/run` made on a clean clone of commit 7c3baf0, at the three corners of the locked limits (typical: tt, 3.3 V, 27 C; slow: ss, 3.135 V, -20 C, wcs passives and HBT; fast: ff, 3.465 V, 85 C, bcs). Every short bench powers up for 160 ns before its LO starts and every figure passed its settling check over two half-windows. Mismatch rows use 5 fixed seeds a corner, the comparator 15 and the power-up 20.
 
 | Row | Limit | Typical | Slow | Fast | Bench | Status |
 |---|---|---|---|---|---|---|
@@ -41,19 +41,19 @@ The core is drawn (`layout/core.py`, below) and every figure of this table comes
 | Calibration cycles | 16 or fewer | 13 | 13 | 13 | whole | met |
 | Decision settled before its sampling edge | 0.4 ns or more | 1.37 ns | 1.18 ns | 1.17 ns | whole | met |
 | 500 MHz clock leakage at the IF | 1 mV or less | 0.004 mV | 0.005 mV | 0.002 mV | whole | met |
-| Tail current drift from reset release to the end of the run, worst of the nominal run and 5 samples | 1 % or less | 0.15 % | 0.26 % | 0.09 % | whole | met |
-| Core tail current at the LO start, least of 20 power-up draws | 2 mA or more | 2.76 mA, 19 of 20 | 2.21 mA, 19 of 20 | 3.48 mA, 20 of 20 | powerup | missed, two draws stop (pending) |
+| Tail current drift from reset release to the end of the run, worst of the nominal run and 5 samples | 1 % or less | 0.14 % | 0.23 % | 0.08 % | whole | met |
+| Core tail current at the LO start, least of 20 power-up draws | 2 mA or more | 2.76 mA, 20 of 20 | 2.21 mA, 20 of 20 | 3.48 mA, 20 of 20 | powerup | met |
 | DAC reach below / above code 32 | 100 mV or more | 118.6 / 114.8 mV | 115.4 / 111.8 mV | 125.4 / 121.5 mV | dac | met |
 | DAC LSB | 4 mV or less | 3.70 mV | 3.61 mV | 3.92 mV | dac | met |
 | Comparator offset, sigma of 15 samples | 4 mV or less | 1.81 mV | 1.91 mV | 1.69 mV | comparator | met |
 | Least HBT VCE at 3.135 V, -20 C | 0.5 V or more | 0.541 V | 0.565 V | 0.526 V | headroom | met |
 | Least HBT VCE at 3.135 V, 85 C | 0.5 V or more | 0.519 V | 0.537 V | 0.509 V | headroom | met |
-| Greatest HBT VCE at 3.465 V, -20 and 85 C | 1.5 V or less | 1.32 V | 1.29 V | 1.32 V | headroom | met |
-| Least phase margin of the two bias loops | 45 degrees or more | 74.3 deg | 78.6 deg | 71.3 deg | stability | met |
-| Bias settled after a 1 us ramp | 100 ns or less | 0 ns | 0.5 ns | 0 ns | startup | met |
+| Greatest HBT VCE at 3.465 V, -20 and 85 C | 1.5 V or less | 1.39 V | 1.35 V | 1.42 V | headroom | met |
+| Least phase margin of the two bias loops | 45 degrees or more | 85.3 deg | 86.4 deg | 84.2 deg | stability | met |
+| Bias settled after a 1 us ramp | 100 ns or less | 0 ns | 0.7 ns | 0 ns | startup | met |
 | DSB noise figure, estimate | 15 dB or less (stretch) | 20.0 dB | 21.6 dB | 19.1 dB | noise | missed |
 
-The drawn core passes DRC and LVS, and `signoff run signoff/core.toml` gave SIGNOFF PASS in the same CI run. In that run the models configuration ended SIGNOFF FAIL on one item alone, two of the 60 power-up draws that stop while the bias starts, which now stand in the pending list beside the model, the logic's benches and the flow that are not built yet. The untrimmed offset over many draws is recorded in `doc/offset_record.md`, and the crossings that the locked corners do not pair in `doc/crossings.md`, whose mixer, headroom and dac figures predate the settled benches. The plots show the whole bench at typical, without and with mismatch, from an earlier run (commit 13c1b07, LO at 120 ns and reset released 3 ns after it) and are made by `tools/plot_whole.py`.
+The drawn core passes DRC and LVS, and `signoff run signoff/core.toml` gave SIGNOFF PASS in the same CI run. In that run the models configuration ended SIGNOFF OPEN: all that failed stands in the pending list, the model, the logic's benches and the flow, which are not built yet, so the part is not signed off. The untrimmed offset over 50 draws a corner is recorded in `doc/offset_record.md`: 27.0 to 28.8 mV sigma, over the architecture's trim budget of 60 mV at three sigma (pending), with no draw beyond the trim's reach. The crossings that the locked corners do not pair are in `doc/crossings.md`, where every row that they run is met with the settled benches. The plots show the whole bench at typical, without and with mismatch, from an earlier run (commit 13c1b07, LO at 120 ns and reset released 3 ns after it) and are made by `tools/plot_whole.py`.
 
 ![core layout](doc/core_layout.png)
 
@@ -71,7 +71,7 @@ make sim              # installs the Python packages, builds the SAR library, ex
 make test             # the tests
 ```
 
-`make sim CORNER=slow` (or `fast`) runs the whole mixer at another corner and prints the gain, the gain at -22 dBm, the IF offset after trim and the supply current. `make cal SEED=7` powers up one mismatch draw, calibrates it and prints the code and the offset before and after trim. Both simulate the core as sign-off does, extracted from the drawn layout (`build/extracted/core.spice`, which they redraw and extract with `signoff extract signoff/core.toml core` when the layout script or the core's schematic is newer), and every printed line names the view. `VIEW=schematic` simulates the core's schematic instead. A whole-mixer run takes about 10 CPU minutes. `make signoff` runs the project's sign-off, `make layout` draws the core into `build/gds/core.gds`, and `make crossings` runs each block's shortest bench at the corners that the locked ones never pair (see `doc/crossings.md`, about 18 minutes on 8 cores). `make record-offset` runs the dac bench over 50 mismatch draws at each corner and writes `doc/offset_record.md`, the spread of the untrimmed offset against the trim reach (about 80 minutes on 8 cores).
+`make sim CORNER=slow` (or `fast`) runs the whole mixer at another corner and prints the gain, the gain at -22 dBm, the IF offset after trim and the supply current. `make cal SEED=7` powers up one mismatch draw, calibrates it and prints the code and the offset before and after trim. Both simulate the core as sign-off does, extracted from the drawn layout (`build/extracted/core.spice`, which they redraw and extract with `signoff extract signoff/core.toml core` when the layout script or the core's schematic is newer), and every printed line names the view. `VIEW=schematic` simulates the core's schematic instead. A whole-mixer run takes about 10 CPU minutes. `make signoff` runs the project's sign-off, `make layout` draws the core into `build/gds/core.gds`, and `make crossings` runs each block's shortest bench at the corners that the locked ones never pair (see `doc/crossings.md`, about 20 minutes on 8 cores). `make record-offset` runs the dac bench over 50 mismatch draws at each corner and writes `doc/offset_record.md`, the spread of the untrimmed offset against the trim reach (about 72 minutes on 8 cores).
 
 ## Sign-off
 
