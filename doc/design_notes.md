@@ -23,7 +23,7 @@ These notes keep what we learned while building Slarim on transistors: every des
 - **LO start at 3.135 V and 85 C.** With the diode gone, the mixer bench at tt and ff, 3.135 V and 85 C still stopped on the step into the LO start at 70 ns, with a NaN in the self-heating of whichever npn the solver checked first. It stopped on the RF follower, then with selft=0 there on the replica, then on a buffer follower, with a 2 kohm collector resistor, at Nx=2 and with the schematic core. Every node is steady up to that step. The mixer and headroom decks now use trapezoidal steps, which run through and read the gain at typical 0.08 dB above gear (12.48 against 12.40 dB, mixer bench, extracted core).
 - **Tail cascode at power-up.** Two of seven mismatch draws of seed 2027 at slow (samples 1 and 5) stopped the whole bench at 24.05 and 28.0 ns with a time step too small on the tail cascode npn, and the power-up bench stops on the same draws at the same times. bias_rf rises from about 12 ns, some 15 ns before the PTAT mirror feeds tail_drive, while the grounded 1 pF loop capacitor held tail_drive near 0.17 V. The cascode's base then rose 0.8 to 1 V above its collector and its emitter, whose node has no other path while the tail reference is off. Both junctions conducted, up to 78 uA of base current, and the solver stalled where the collector current swung by up to 0.7 mA from one step to the next (scratch copies of the power-up runs of samples 1 and 5 with the cascode's nodes saved). The cascode was then at most 0.17 K above ambient, so self-heating is not the cause, although the stall sits in the self-heating model. The loop capacitor now returns to bias_rf instead of ground, which lifts tail_drive with the cascode's base. Its base-collector junction then stays 0.04 V or more reverse biased through the ramp, its base current stays under 1.1 uA, and both draws power up and calibrate in the whole bench (codes 26 and 43, 2.79 and 0.90 mV after trim, 10.53 and 10.79 dB, scratch runs of the whole bench's control on the power-up runs' netlists). Over 20 draws of the power-up row a corner, 20, 19 and 20 started at typical, slow and fast before the change, where slow sample 11 stopped at 22 ns on the RF follower, and all 60 after (signoff sim, extracted core). The device count and order are unchanged, so every mismatch draw is the same. The tail loop's margin rose and the replica loop's fell by about 3 degrees at every corner, to 71.3 degrees or more (stability bench, see the crossings record).
 - **Power-up stalls left.** Those 60 of 60 were on the bias and DAC of the power-up change alone. With the smaller DAC reference of the settled dac bench merged in (commit aeeae52), two draws of the power-up row stopped in the sign-off run of a clean clone: typical sample 11 at 14.05 ns on the PTAT device xq_ptat1 and slow sample 18 at 26.0 ns on the RF follower, each with a time step too small in the self-heating model. The smaller reference changes its own devices' draws, which scale with their size, and the currents through the start-up, so the solver's steps take another path. Both are mended below.
-- **PTAT devices saturated at power-up.** In a scratch copy of typical sample 11 with the bias nodes saved, the start-up drew the flat diode's gate into the core base, so the unit device and the PTAT bases rose to 0.79 V by 13 ns while the core gate stayed at 0.50 V: the PMOS mirror that lifts the core gate was not on yet, the inject current (83 uA) came from the charge of the flat gate rather than the flat diode (3.7 uA), and the PTAT cascode, whose gate is the core gate, was off. The eight PTAT devices were then saturated with their collectors at 0.02 V, and the solver stalled where their collector current changed sign. The start-up now lifts the core gate, so the shift diode and the PTAT cascode turn on together and the PTAT collectors stay near the core base. With the sense device at its old 1 um length start fell once the core gate reached about 1.2 V, before the core had latched, and the core took about 10 ns longer to come up; the tail's drift between the power-up bench's halves at slow rose from at most 0.62 % (19 draws that ran, before the change) to 0.69 to 0.92 % with an 8 um sense device, and fell to 0.44 to 0.57 % with 16 um (20 draws each, `signoff sim signoff/slarim.toml powerup --corner slow --samples 20`, extracted core). At 16 um start sits at 0.19 to 0.34 V once the core is up, from -20 to 85 C and 3.135 to 3.465 V, 1.4 V or more under the inject device's source (operating points of a scratch copy of slow sample 1). The steady state is otherwise unchanged: typical sample 10 gives 3.355 mA in its tails at 120 ns against 3.356 mA before (scratch runs with the 8 um sense device).
+- **PTAT devices saturated at power-up.** In a scratch copy of typical sample 11 with the bias nodes saved, the start-up drew the flat diode's gate into the core base, so the unit device and the PTAT bases rose to 0.79 V by 13 ns while the core gate stayed at 0.50 V: the PMOS mirror that lifts the core gate was not on yet, the inject current (83 uA) came from the charge of the flat gate rather than the flat diode (3.7 uA), and the PTAT cascode, whose gate is the core gate, was off. The eight PTAT devices were then saturated with their collectors at 0.02 V, and the solver stalled where their collector current changed sign. The start-up now lifts the core gate, so the shift diode and the PTAT cascode turn on together and the PTAT collectors stay near the core base. With the sense device at its old 1 um length start fell once the core gate reached about 0.9 V, before the core had latched, and the core gate took about 20 ns longer to come within 0.06 V of its level (scratch runs of typical sample 10); the tail's drift between the power-up bench's halves at slow rose from at most 0.62 % (19 draws that ran, before the change) to 0.69 to 0.92 % with an 8 um sense device, and fell to 0.44 to 0.57 % with 16 um (20 draws each, `signoff sim signoff/slarim.toml powerup --corner slow --samples 20`, extracted core). At 16 um start sits at 0.19 to 0.34 V once the core is up, from -20 to 85 C and 3.135 to 3.465 V, 1.4 V or more under the inject device's source (operating points of a scratch copy of slow sample 1). The steady state is otherwise unchanged: typical sample 10 gives 3.355 mA in its tails at 120 ns against 3.356 mA before (scratch runs with the 8 um sense device).
 - **RF follower saturated at power-up.** With the start-up mended, slow samples 5 and 8 stopped at 30.05 and 31.0 ns on the RF follower. In a scratch copy of sample 5 the follower's base, driven by the replica PMOS's 825 uA into 1.5 pF at 0.55 V/ns, ran 1.0 V above bias_rf and 0.93 V above its own collector: its 3 kohm collector resistor let it give bias_rf at most about 0.73 mA, less the flat sink, to slew bias_rf's 3 pF. The follower's base-collector junction was forward biased by up to 0.93 V in that run and the same in sample 8. A 1.5 kohm collector resistor, a 1.5 pF bias_rf capacitor or a 3 pF drive capacitor, each alone, ran both draws through but left 0.74 to 0.86 V on that junction. The collector resistor is now 2 kohm and the drive capacitor 4.5 pF, so the drive slews at 0.18 V/ns and the follower can give 1.1 mA; the junction then peaks at 0.15 to 0.18 V forward (scratch copies of slow samples 5 and 8). The follower's VCE is 0.90 V at 3.135 V and 1.30 V at 3.465 V (slow sample 1, -20 to 85 C), and at most 1.425 V at slow_fast_passives, 3.465 V and 85 C, where it is now the greatest VCE of the headroom bench (make crossings, see the crossings record), under the 1.5 V that the collector resistor is there for. The replica loop's margin rose to 84.2 to 87.5 degrees and its crossover fell to 28 to 42 MHz (stability bench at three corners). The device count and order are unchanged, so every mismatch draw keeps its random numbers. With these changes all 60 draws of the power-up row started, with the 8 um sense device and again with the 16 um one (`signoff sim signoff/slarim.toml powerup --corner typical,slow,fast --samples 20`; with 16 um the drift between halves is 0.13 to 0.33 % at typical and fast), and the start-up bench settles in 0, 0.7 and 0 ns at typical, slow and fast.
 - **Start-up bench mismatch.** The started-state reference first used a second copy of the bias, which drew its own mismatch, so seed 2 printed no settle time. Both analyses now run on the same instances.
 
