@@ -62,7 +62,16 @@ record-offset: deps cosim layout
 		--out build/record-offset 2>&1 | tee build/record-offset.log
 	$(PYTHON) tools/offset_record.py build/record-offset doc/offset_record.md --command "make record-offset"
 
-model datasheet:
+# MODEL
+# The bench compiles the model from source itself; this copy serves the records.
+build/model/slarim.osdi: model/slarim.va
+	mkdir -p build/model
+	openvaf model/slarim.va -o $@ > build/model/openvaf.log 2>&1 || { cat build/model/openvaf.log; exit 1; }
+
+model: deps build/model/slarim.osdi build/extracted/core.spice
+	@$(PYTHON) tools/report.py model --corner $(CORNER)
+
+datasheet:
 	@echo "make $@: the $@ is not built yet" >&2; exit 1
 
 clean:

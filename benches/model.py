@@ -8,7 +8,7 @@ import sys
 from pathlib import Path
 
 import numpy as np
-from scipy.optimize import curve_fit
+from scipy.optimize import curve_fit, least_squares
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
@@ -40,7 +40,7 @@ class ModelError(Exception):
 # held at their DC values.
 TOP = """\
 .param code5=1 code4=0 code3=0 code2=0 code1=0 code0=0
-.param hold_i=0 hold_q=0 rf_ac=0 lo_i_ac=0 lo_q_ac=0 load_ac=0 out_ac=0 c_ac=0 x_ac=0 alo=0
+.param hold_i=0 hold_q=0 rf_ac=0 lo_i_ac=0 lo_q_ac=0 load_ac=0 out_ac=0 x_ac=0 rf_offset=0 alo=0
 {held}
 xmatch rfp rfn bp bn bias_rf 0 rfmatch
 xlo lo_ip lo_in lo_qp lo_qn bias_i bias_q ip in qp qn 0 lo_input
@@ -73,7 +73,7 @@ ihqp 0 qp {{hold_q}}
 ihqn 0 qn {{-hold_q}}
 isweep_i in ip dc 0
 isweep_q qn qp dc 0
-isweep_rf bn bp dc 0
+isweep_rf bn bp dc {{rf_offset}}
 iload loadn loadp dc 0 ac {{load_ac}}
 iout ifn ifp dc 0 ac {{out_ac}}
 
@@ -82,9 +82,18 @@ rif ifp ifn 1k
 cif ifp ifn 200f
 """
 
-SAVE = "save v(rfp) v(rfn) v(bp) v(bn) v(ip) v(in) v(qp) v(qn) v(loadp) v(loadn) v(ifp) v(ifn)"
-AC_VECTORS = "v(bp)-v(bn) v(loadp)-v(loadn) v(ifp)-v(ifn)"
-AC_NAMES = ["base", "load", "if"]
+SAVE = ("save v(rfp) v(rfn) v(bp) v(bn) v(ip) v(in) v(qp) v(qn) v(loadp) v(loadn) v(ifp) v(ifn) "
+        + " ".join(f"v.xcore.vsense_{device}_{node}#branch" for device, node in
+                   (("xq1", "c1"), ("xq2", "c2"), ("xq3", "c1"), ("xq5", "c2"), ("xq3", "x1"), ("xq5", "x2"))))
+
+
+def sensed(device_one, device_two, node_one, node_two):
+    return f"v.xcore.vsense_{device_one}_{node_one}#branch-v.xcore.vsense_{device_two}_{node_two}#branch"
+
+
+AC_VECTORS = " ".join(["v(bp)-v(bn) v(loadp)-v(loadn) v(ifp)-v(ifn)", sensed("xq1", "xq2", "c1", "c2"),
+                       sensed("xq3", "xq5", "c1", "c2"), sensed("xq3", "xq5", "x1", "x2")])
+AC_NAMES = ["base", "load", "if", "collector", "q_emitter", "q_collector"]
 
 
 def held_supplies():
@@ -165,7 +174,8 @@ def one_point(folder, name, columns):
 # BLOCK RUNS
 
 def injected(netlist, folder):
-    """A copy of the netlist whose core has a floating current source across each pair of stacked nodes."""
+    """A copy of the netlist whose core has a floating current source across the nodes between its rows,
+    and a 0 V source in each RF collector, so that the RF pair's own current can be read."""
     lines = stability.logical_lines(Path(netlist).read_text())
     try:
         start, end = stability.find_cell(lines, "core")
@@ -175,10 +185,23 @@ def injected(netlist, folder):
     for node in ("c1", "c2", "x1", "x2"):
         if node not in nodes:
             raise ModelError(f"the core has no stacked node {node}")
-    sources = ["iinject_c c2 c1 dc 0 ac {c_ac}", "iinject_x x2 x1 dc 0 ac {x_ac}"]
+    body = lines[start + 1:end]
+    sources = ["iinject_x x2 x1 dc 0 ac {x_ac}"]
+    # DEVICE CURRENTS
+    # A 0 V source in series with a terminal reads its current: the RF pair's collectors, and the
+    # emitter and collector of the Q row device that conducts each side while that row is held.
+    for device, position, node in (("xq1", 1, "c1"), ("xq2", 1, "c2"), ("xq3", 3, "c1"), ("xq5", 3, "c2"),
+                                   ("xq3", 1, "x1"), ("xq5", 1, "x2")):
+        found = [index for index, line in enumerate(body) if line.split() and line.split()[0].lower() == device]
+        if len(found) != 1 or body[found[0]].split()[position].lower() != node:
+            raise ModelError(f"the core has no single {device} with node {position} on {node}")
+        words = body[found[0]].split()
+        words[position] = f"{node}_{device}"
+        body[found[0]] = " ".join(words)
+        sources.append(f"vsense_{device}_{node} {node}_{device} {node} 0")
     path = folder / "injected.spice"
     folder.mkdir(parents=True, exist_ok=True)
-    path.write_text("\n".join(lines[:end] + sources + lines[end:]) + "\n")
+    path.write_text("\n".join(lines[:start + 1] + body + sources + lines[end:]) + "\n")
     return path
 
 
@@ -188,30 +211,60 @@ SIDEBANDS = (RF_HZ - LO_HZ, RF_HZ + LO_HZ)
 HELD_RUNS = (
     ("rf", ("@vrfp[acmag]", "@vrfn[acmag]"), (IF_HZ, RF_HZ)),
     ("load", ("@iload[acmag]",), (LOW_HZ, IF_HZ, RF_HZ, *SIDEBANDS)),
-    ("c", ("@i.xcore.iinject_c[acmag]",), (IF_HZ, RF_HZ)),
     ("x", ("@i.xcore.iinject_x[acmag]",), (IF_HZ, RF_HZ, *SIDEBANDS)),
     ("out", ("@iout[acmag]",), (IF_HZ,)),
 )
 
 
+def ac_runs(folder, header, netlist, title, runs, vectors, names, **params):
+    """.ac runs of the top, each with its own sources at 1 V or 1 A, as {run: {frequency: {name: value}}}."""
+    steps = []
+    for run_name, sources, frequencies in runs:
+        steps += [f"alter {source} = 1" for source in sources]
+        for index, frequency in enumerate(frequencies):
+            steps += [f"ac lin 1 {frequency:g} {frequency:g}", f"wrdata {run_name}_{index}.txt {vectors}"]
+        steps += [f"alter {source} = 0" for source in sources]
+    run(folder, top_deck(title, header, injected(netlist, folder), "\n".join(steps), **params))
+    return {run_name: {frequency: one_point(folder, f"{run_name}_{index}.txt", names)
+                       for index, frequency in enumerate(frequencies)}
+            for run_name, _, frequencies in runs}
+
+
 def held_ac(folder, header, netlist):
     """Match, RF pair and stacked nodes with the quads held, and the load and buffer, each by its own source.
 
-    Returns {run: {frequency: {column: complex value}}}. Each source drives 1 V or 1 A, the RF sources
-    in antiphase, so the available differential voltage of the RF drive is 1 V.
+    The RF sources drive 1 V a side in antiphase, so the available differential voltage is 1 V.
     """
-    steps = []
-    for run_name, sources, frequencies in HELD_RUNS:
-        steps += [f"alter {source} = 1" for source in sources]
-        for index, frequency in enumerate(frequencies):
-            steps += [f"ac lin 1 {frequency:g} {frequency:g}", f"wrdata {run_name}_{index}.txt {AC_VECTORS}"]
-        steps += [f"alter {source} = 0" for source in sources]
-    deck = top_deck("Slarim model fit, quads held", header, injected(netlist, folder), "\n".join(steps),
-                    hold_i=HOLD_AMPS, hold_q=HOLD_AMPS)
-    run(folder, deck)
-    return {run_name: {frequency: one_point(folder, f"{run_name}_{index}.txt", AC_NAMES)
-                       for index, frequency in enumerate(frequencies)}
-            for run_name, _, frequencies in HELD_RUNS}
+    return ac_runs(folder, header, netlist, "Slarim model fit, quads held", HELD_RUNS, AC_VECTORS, AC_NAMES,
+                   hold_i=HOLD_AMPS, hold_q=HOLD_AMPS)
+
+
+# STEERING
+# A row steers no current to the loads while the RF pair is balanced, so the pair is put off
+# balance by a DC current into its bases. The other row is held.
+STEER_OFFSET_AMPS = 0.25e-3
+
+
+def steering_ac(folder, header, netlist, row):
+    """The current that one row steers to the loads against its base voltage, at the IF and at 61 GHz."""
+    runs = [("lo", (f"@vl{row}p[acmag]", f"@vl{row}n[acmag]"), (IF_HZ, LO_HZ)),
+            ("load", ("@iload[acmag]",), (IF_HZ, LO_HZ))]
+    if row == "q":
+        runs.append(("x", ("@i.xcore.iinject_x[acmag]",), (IF_HZ, LO_HZ)))
+    held = {"hold_q" if row == "i" else "hold_i": HOLD_AMPS}
+    return ac_runs(folder, header, netlist, f"Slarim model fit, {row.upper()} row steering", runs,
+                   f"v({row}p)-v({row}n) v(loadp)-v(loadn)", ["base", "load"], rf_offset=STEER_OFFSET_AMPS, **held)
+
+
+def junction_share(result):
+    """How much of its base voltage reaches a row's junctions at 61 GHz against the IF."""
+    steered = {frequency: result["lo"][frequency]["load"] / result["load"][frequency]["load"] / result["lo"][frequency]["base"]
+               for frequency in (IF_HZ, LO_HZ)}
+    share = abs(steered[LO_HZ] / steered[IF_HZ])
+    if "x" in result:
+        upper = {frequency: result["x"][frequency]["load"] / result["load"][frequency]["load"] for frequency in (IF_HZ, LO_HZ)}
+        share /= abs(upper[LO_HZ] / upper[IF_HZ])
+    return share
 
 
 def lo_ac(folder, header, netlist):
@@ -285,14 +338,14 @@ def lo_offset(folder, header, netlist):
 def fit_rf_pair(sweep):
     """Slope at zero and voltage scale of i = g v_scale tanh(v / v_scale), with the rms error over the limit.
 
-    The slope is taken from the points near zero and held, so that the fit of the scale cannot trade
-    small-signal gain for a better match at the limit.
+    The slope is the linear term of a cubic through the points near zero, and is held, so that the
+    fit of the scale cannot trade small-signal gain for a better match at the limit.
     """
     voltage, current_a = sweep["base"], sweep["current"]
-    near = np.abs(voltage) < 0.2 * np.max(np.abs(voltage))
-    if np.count_nonzero(near) < 3:
+    near = np.abs(voltage) < 0.3 * np.max(np.abs(voltage))
+    if np.count_nonzero(near) < 5:
         raise ModelError("the RF pair's sweep holds too few points near zero")
-    slope = np.polyfit(voltage[near], current_a[near], 1)[0]
+    slope = np.polyfit(voltage[near], current_a[near], 3)[2]
     if not slope > 0:
         raise ModelError(f"the RF pair's current falls with its base voltage (slope {slope:g} S)")
     form = lambda v, scale: slope * scale * np.tanh(v / scale)  # noqa: E731
@@ -301,20 +354,44 @@ def fit_rf_pair(sweep):
     return slope, abs(scale), error
 
 
-def fit_pole(frequencies, transfer):
-    """Frequency of the single pole that best fits |transfer| in dB, and the largest error in dB."""
-    frequencies = np.asarray(frequencies)
-    level = 20 * np.log10(np.abs(transfer))
-    if not np.all(level < 0):
-        raise ModelError(f"a stacked node passes {np.max(level):.3f} dB above its IF value, so no pole fits")
-    form = lambda f, log_pole: -10 * np.log10(1 + (f / 10 ** log_pole) ** 2)  # noqa: E731
-    start = math.log10(frequencies[0] / math.sqrt(10 ** (-level[0] / 10) - 1))
-    (log_pole,), _ = curve_fit(form, frequencies, level, p0=(start,))
-    return 10 ** log_pole, float(np.max(np.abs(form(frequencies, log_pole) - level)))
+def second_order(frequencies, corner, quality):
+    """Complex response of a second-order low-pass with unit gain at DC."""
+    ratio = np.asarray(frequencies, dtype=float) / corner
+    return 1 / (1 - ratio ** 2 + 1j * ratio / quality)
 
 
-def pole(frequency, pole_frequency):
-    return 1 / math.sqrt(1 + (frequency / pole_frequency) ** 2)
+def fit_response(frequencies, transfer):
+    """Corner, quality and delay of transfer = exp(-j 2 pi f delay) times a second-order low-pass.
+
+    The three are fitted together to the complex logarithm of the transfer, its level in nepers
+    and its phase in radians, with the delay held at zero or more. Returns them with the largest
+    errors, in dB and degrees.
+    """
+    frequencies, transfer = np.asarray(frequencies, dtype=float), np.asarray(transfer, dtype=complex)
+    level = np.log(np.abs(transfer))
+    phase = np.unwrap(np.angle(transfer))
+    if not level[-1] < 0:
+        raise ModelError(f"the nodes between the rows pass {20 * level[-1] / math.log(10):.3f} dB above their IF "
+                         f"value at {frequencies[-1] / 1e9:g} GHz, so no low-pass fits")
+
+    def response(values):
+        log_corner, quality, delay = values
+        return second_order(frequencies, 10 ** log_corner, quality) * np.exp(-2j * math.pi * frequencies * delay * 1e-12)
+
+    def residual(values):
+        model_level = np.log(np.abs(response(values)))
+        model_phase = np.unwrap(np.angle(response(values)))
+        return np.concatenate((model_level - level, model_phase - phase))
+
+    start = (math.log10(frequencies[-1] / math.sqrt(math.exp(-2 * level[-1]) - 1)), 0.6, 0.5)
+    found = least_squares(residual, start, bounds=([9, 0.2, 0], [13, 3, 10]))
+    if not found.success:
+        raise ModelError(f"the low-pass of the nodes between the rows did not fit: {found.message}")
+    errors = residual(found.x)
+    log_corner, quality, delay = found.x
+    level_error = 20 / math.log(10) * float(np.max(np.abs(errors[:len(frequencies)])))
+    phase_error = math.degrees(float(np.max(np.abs(errors[len(frequencies):]))))
+    return 10 ** log_corner, quality, 1e-12 * delay, level_error, phase_error
 
 
 def fit_steering(sweep):
@@ -340,28 +417,41 @@ def fit(folder, header, netlist):
     lo = lo_ac(folder / "lo_ac", header, netlist)
     pair = rf_pair(folder / "rf_pair", header, netlist)
     quads = {row: quad(folder / f"quad_{row}", header, netlist, row) for row in ("i", "q")}
+    junction = {row: junction_share(steering_ac(folder / f"steer_{row}", header, netlist, row)) for row in ("i", "q")}
     dac = dac_points(folder / "dac", header, netlist)
     offset_lo_mv = lo_offset(folder / "lo_offset", header, netlist)
 
     # STACKED NODES
-    # Each injection's transfer is the current that reaches the loads, the open load voltage over
-    # the load impedance. The x nodes' transfer is the upper row's alone, and the c nodes' one
-    # passes both rows, so their ratio is the lower row's.
+    # Each transfer is the current that reaches the loads, the open load voltage over the load
+    # impedance, against the current that enters the stack. The floating sources count half the
+    # differential current, as the load's own impedance does. The RF collectors carry 122.5 GHz
+    # alone, so their share at that frequency is a constant of gm_rf, and only the nodes between
+    # the rows, which carry both sidebands, keep a pole.
     impedance = {frequency: values["load"] for frequency, values in ac["load"].items()}
-    to_loads = {run_name: {frequency: values["load"] / impedance[frequency] for frequency, values in ac[run_name].items()}
-                for run_name in ("rf", "c", "x")}
-    upper = {frequency: to_loads["x"][frequency] / to_loads["x"][IF_HZ] for frequency in to_loads["x"]}
-    f_x, f_x_error = fit_pole([RF_HZ, *SIDEBANDS], [upper[frequency] for frequency in (RF_HZ, *SIDEBANDS)])
-    lower = abs(to_loads["c"][RF_HZ] / to_loads["x"][RF_HZ] / (to_loads["c"][IF_HZ] / to_loads["x"][IF_HZ]))
-    if not 0 < lower < 1:
-        raise ModelError(f"the RF collectors pass {lower:.4f} of their IF current at 122.5 GHz, so no pole fits")
-    f_c = RF_HZ / math.sqrt(1 / lower ** 2 - 1)
+    upper = {frequency: values["load"] / impedance[frequency] for frequency, values in ac["x"].items()}
+    upper = {frequency: value / upper[IF_HZ] for frequency, value in upper.items()}
+    f_x, q_x, t_x, f_x_error, t_x_error = fit_response([RF_HZ, *SIDEBANDS], [upper[frequency] for frequency in (RF_HZ, *SIDEBANDS)])
+    stack = {frequency: values["load"] / impedance[frequency] / (values["collector"] / 2)
+             for frequency, values in ac["rf"].items()}
+
+    # The lower row's devices pass 122.5 GHz with a phase lag, their transit. It comes after the
+    # row's switching, so it delays both sidebands as well. The RF collector node ahead of them
+    # carries the RF alone, so its share is a constant of gm_rf.
+    rf_run = ac["rf"]
+    transit = (rf_run[RF_HZ]["q_collector"] / rf_run[RF_HZ]["q_emitter"]) / (rf_run[IF_HZ]["q_collector"] / rf_run[IF_HZ]["q_emitter"])
+    node_share = (rf_run[RF_HZ]["q_emitter"] / rf_run[RF_HZ]["collector"]) / (rf_run[IF_HZ]["q_emitter"] / rf_run[IF_HZ]["collector"])
+    lower_lag = -float(np.angle(transit))
+    if not 0 <= lower_lag < math.pi:
+        raise ModelError(f"the lower row shifts 122.5 GHz by {-math.degrees(lower_lag):.1f} degrees")
+    t_q = lower_lag / (2 * math.pi * RF_HZ)
 
     # RF PATH
-    # The transconductance is taken at 122.5 GHz, so that it holds the pair's own roll-off, and
-    # the DC sweep gives only the voltage scale of its compression.
+    # The RF pair's transconductance is its collector current at 122.5 GHz, so that it holds the
+    # pair's own roll-off. The DC sweep gives only the voltage scale of its compression.
     base = ac["rf"][RF_HZ]["base"]
-    gm = abs(to_loads["rf"][RF_HZ] / base) / (pole(RF_HZ, f_c) * pole(RF_HZ, f_x))
+    collector_gm = abs(ac["rf"][RF_HZ]["collector"] / base) / 2
+    upper_model = abs(second_order(RF_HZ, f_x, q_x))
+    gm = collector_gm * abs(stack[RF_HZ]) / upper_model
     gm_dc, v_scale, pair_error = fit_rf_pair(pair)
 
     # LOAD AND BUFFER
@@ -376,7 +466,9 @@ def fit(folder, header, netlist):
     open_gain = abs(loaded_gain * (z_bench + z_out) / z_bench)
 
     # LO PATH AND SWITCHING
-    a_lo_i, a_lo_q = abs(lo["i"]["i"]), abs(lo["q"]["q"])
+    # The quads' bases take the LO from the ports through the coupling capacitors, and each row's
+    # junctions take a share of the base voltage that the steering runs give.
+    a_lo_i, a_lo_q = abs(lo["i"]["i"]) * junction["i"], abs(lo["q"]["q"]) * junction["q"]
     steer_i, steer_i_error = fit_steering(quads["i"])
     steer_q, steer_q_error = fit_steering(quads["q"])
 
@@ -384,8 +476,9 @@ def fit(folder, header, netlist):
         "a_match": abs(base),
         "gm_rf": gm,
         "i_rf_max": gm * v_scale,
-        "f_c": f_c,
         "f_x": f_x,
+        "q_x": q_x,
+        "t_x": t_x + t_q,
         "a_lo_i": a_lo_i,
         "a_lo_q": a_lo_q,
         "v_steer_i": steer_i,
@@ -404,8 +497,18 @@ def fit(folder, header, netlist):
     }
     checks = {
         "gm_rf_dc": gm_dc,
+        "gm_rf_collector": collector_gm,
+        "collector_share": abs(stack[RF_HZ]) / upper_model,
+        "junction_i": junction["i"],
+        "junction_q": junction["q"],
         "rf_pair_fit_error_pct": 100 * pair_error,
         "f_x_fit_error_db": f_x_error,
+        "t_x_fit_error_deg": t_x_error,
+        "t_upper_ps": 1e12 * t_x,
+        "collector_node_share": abs(node_share),
+        "collector_node_lag_deg": -math.degrees(np.angle(node_share)),
+        "transit_share": abs(transit),
+        "t_lower_ps": 1e12 * t_q,
         "steer_i_fit_error_pct": 100 * steer_i_error,
         "steer_q_fit_error_pct": 100 * steer_q_error,
     }

@@ -8,7 +8,7 @@ module slarim(vcc, gnd, vdd_logic, rfp, rfn, lo_ip, lo_in, lo_qp, lo_qn, ifp, if
     inout clk, c5, c4, c3, c2, c1, c0, busy, cmp;
     electrical vcc, gnd, vdd_logic, rfp, rfn, lo_ip, lo_in, lo_qp, lo_qn, ifp, ifn;
     electrical clk, c5, c4, c3, c2, c1, c0, busy, cmp;
-    electrical collector, between, load, decision;
+    electrical between, between_rate, lag, lag_rate, load, decision;
 
     // PORTS
     // The RF and LO ports are resistive at their source impedance, so every gain below is taken
@@ -21,10 +21,11 @@ module slarim(vcc, gnd, vdd_logic, rfp, rfn, lo_ip, lo_in, lo_qp, lo_qn, ifp, if
 
     // RF PATH
     parameter real a_match = 2.6 from (0:inf);       // base voltage over available voltage at 122.5 GHz
-    parameter real gm_rf = 20m from (0:inf);         // RF pair, differential
-    parameter real i_rf_max = 3m from (0:inf);       // RF pair current limit
-    parameter real f_c = 200G from (0:inf);          // RF collectors, below the Q row
-    parameter real f_x = 200G from (0:inf);          // between the two rows
+    parameter real gm_rf = 8m from (0:inf);          // RF pair at 122.5 GHz, into the Q row
+    parameter real i_rf_max = 2m from (0:inf);       // RF pair current limit
+    parameter real f_x = 200G from (0:inf);          // nodes between the two rows, corner
+    parameter real q_x = 0.6 from (0:inf);           // quality
+    parameter real t_x = 1p from (0:inf);            // and delay
 
     // LO PATH AND SWITCHING
     parameter real a_lo_i = 0.7 from (0:inf);        // quad base voltage over available voltage at 61 GHz
@@ -53,7 +54,7 @@ module slarim(vcc, gnd, vdd_logic, rfp, rfn, lo_ip, lo_in, lo_qp, lo_qn, ifp, if
     parameter real cmp_offset = 0;
     parameter real cmp_delay = 0.2n from (0:inf);   // clock edge to half swing
 
-    localparam real r_scale = 1k;                    // stacked node currents held as voltages
+    localparam real r_scale = 1k;                    // current between the rows held as a voltage
     localparam real c_state = 1f;
     localparam real g_leak = 1p;
     localparam real v_resolve = 10u;                 // comparator resolution
@@ -74,22 +75,26 @@ module slarim(vcc, gnd, vdd_logic, rfp, rfn, lo_ip, lo_in, lo_qp, lo_qn, ifp, if
         i_rf = i_rf_max * tanh(gm_rf * v_base / i_rf_max);
 
         // SWITCHING ROWS
-        // Each stacked node is one pole on the current that enters it, and each row multiplies the
-        // current by the tanh of its LO. The product of the two rows carries twice the LO. The nodes
-        // between the rows carry the RF moved by the LO, 61.5 and 183.5 GHz.
+        // Each row multiplies the current by the tanh of its LO, so the product of the two rows carries
+        // twice the LO. The RF collectors carry the RF alone, so their loss is a part of gm_rf. The
+        // nodes between the rows carry the RF moved by the LO, 61.5 and 183.5 GHz, so they keep a
+        // second-order low-pass and a delay, the transit of both rows. The delay shifts the two sidebands against the upper
+        // row's LO by different phases. It is a second-order all-pass, because OpenVAF has no absdelay.
         I(lo_ip, gnd) <+ V(lo_ip, gnd) / r_lo;
         I(lo_in, gnd) <+ V(lo_in, gnd) / r_lo;
         I(lo_qp, gnd) <+ V(lo_qp, gnd) / r_lo;
         I(lo_qn, gnd) <+ V(lo_qn, gnd) / r_lo;
         v_i = a_lo_i * V(lo_ip, lo_in);
         v_q = a_lo_q * V(lo_qp, lo_qn);
-        I(collector, gnd) <+ (V(collector, gnd) + ddt(V(collector, gnd)) / (`M_TWO_PI * f_c)) / r_scale - i_rf;
-        I(between, gnd) <+ (V(between, gnd) + ddt(V(between, gnd)) / (`M_TWO_PI * f_x)) / r_scale
-                         - tanh(v_q / v_steer_q) * V(collector, gnd) / r_scale;
+        I(between_rate, gnd) <+ (V(between_rate, gnd) - ddt(V(between, gnd)) / (`M_TWO_PI * f_x)) / r_scale;
+        I(between, gnd) <+ (V(between, gnd) + V(between_rate, gnd) / q_x + ddt(V(between_rate, gnd)) / (`M_TWO_PI * f_x)) / r_scale
+                         - tanh(v_q / v_steer_q) * i_rf;
+        I(lag, gnd) <+ (V(lag_rate, gnd) - t_x * ddt(V(lag, gnd))) / r_scale;
+        I(lag_rate, gnd) <+ (V(lag, gnd) + V(lag_rate, gnd) / 2 + t_x / 12 * ddt(V(lag_rate, gnd)) - V(between, gnd)) / r_scale;
 
         // LOAD
         I(load, gnd) <+ V(load, gnd) / r_load + c_load * ddt(V(load, gnd))
-                      - tanh(v_i / v_steer_i) * V(between, gnd) / r_scale;
+                      - tanh(v_i / v_steer_i) * (V(between, gnd) - V(lag_rate, gnd)) / r_scale;
 
         // TRIM CODE
         threshold = V(vdd_logic, gnd) / 2;

@@ -26,10 +26,15 @@ def test_seed_must_be_whole():
 
 
 def test_parts_not_built_yet_stop():
-    for target in ("model", "datasheet"):
-        done = make(target)
-        assert done.returncode != 0
-        assert "not built yet" in done.stderr
+    done = make("datasheet")
+    assert done.returncode != 0
+    assert "not built yet" in done.stderr
+
+
+def test_model_wrong_corner_stops():
+    done = make("model", "CORNER=nokit")
+    assert done.returncode != 0
+    assert "unknown corner 'nokit'" in done.stderr
 
 
 def test_layout_writes_the_core():

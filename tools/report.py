@@ -11,6 +11,11 @@ SIM_FIGURES = [
     ("IF offset", "whole", "offset_after_mv", "mV", "after calibration"),
     ("supply current", "whole", "idd_ma", "mA", "after calibration"),
 ]
+MODEL_FIGURES = [
+    ("model gain", "gain_db", "model, fitted from block runs at the corner"),
+    ("transistor gain", "transistor_gain_db", "transistors with the extracted core, mixer bench"),
+    ("difference", "gain_error_db", "model against transistors, magnitude"),
+]
 CAL_FIGURES = [
     ("code", "code", ""),
     ("cycles", "cal_cycles", ""),
@@ -45,9 +50,17 @@ def cal(corner, seed, view):
         print(f"{label:<19} {figure} {unit:<3} {view} core, whole bench, mismatch sample {seed}, corner {corner}")
 
 
+def model(corner):
+    folder, text = run_bench.run_command("model", corner)
+    found = {"model": run_bench.figures(text)}
+    for label, name, source in MODEL_FIGURES:
+        print(f"{label:<16} {pick(found, 'model', name):8.2f} dB  {source}, corner {corner}")
+    print(f"runs in {run_bench.shown(folder)}")
+
+
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("job", choices=["sim", "cal"])
+    parser.add_argument("job", choices=["sim", "cal", "model"])
     parser.add_argument("--corner", default="typical")
     parser.add_argument("--seed", default="")
     parser.add_argument("--view", default="extracted")
@@ -57,6 +70,8 @@ def main():
         run_bench.view_of(args.view)
         if args.job == "sim":
             sim(args.corner, args.view)
+        elif args.job == "model":
+            model(args.corner)
         else:
             seed = run_bench.seed_of(args.seed)
             if seed is None:

@@ -160,6 +160,41 @@ def run(bench, corner_name, seed=None, folder=None, deck=None, params=(), view="
     return folder, text
 
 
+def bench_entry(bench):
+    for entry in tomllib.loads(CONFIG.read_text()).get("bench", []):
+        if entry["name"] == bench:
+            return entry
+    raise UsageError(f"signoff/slarim.toml has no bench named {bench}")
+
+
+def run_command(bench, corner_name, folder=None):
+    """A command bench at a corner, given the header and the cells' netlist as sign-off gives them.
+
+    The core comes from its extraction and every other cell from its schematic. Returns the folder
+    and what the command printed; a command that fails raises.
+    """
+    corner = corner_of(corner_name)
+    entry = bench_entry(bench)
+    if "command" not in entry:
+        raise UsageError(f"the {bench} bench is a deck, not a command")
+    folder = Path(folder or ROOT / "build" / "run" / f"{bench}-{corner_name}")
+    folder.mkdir(parents=True, exist_ok=True)
+    cells = [extracted_core() if cell == "core" else (ROOT / "spice" / f"{cell}.cir").read_text()
+             for cell in entry.get("cell", [])]
+    (folder / "header.spice").write_text(header(corner, None))
+    (folder / "cells.spice").write_text("\n".join(cells) + "\n")
+    environment = os.environ | {
+        "SIGNOFF_HEADER": str(folder / "header.spice"), "SIGNOFF_NETLIST": str(folder / "cells.spice"),
+        "SIGNOFF_DIR": str(folder), "SIGNOFF_CORNER": corner_name, "SIGNOFF_PROCESS": corner["process"],
+        "SIGNOFF_VDD": str(corner["vdd"]), "SIGNOFF_TEMP": str(corner["temp"]), "SIGNOFF_SEED": "",
+        **{f"SIGNOFF_{name.upper()}": str(value) for name, value in corner.get("params", {}).items()}}
+    done = subprocess.run(entry["command"], shell=True, cwd=ROOT, env=environment, capture_output=True, text=True)
+    (folder / "command.log").write_text(done.stdout + done.stderr)
+    if done.returncode:
+        raise RuntimeError(f"the {bench} bench failed at {corner_name}: {done.stderr.strip()[-500:]}")
+    return folder, done.stdout
+
+
 def figures(text):
     found = {}
     for name, value in re.findall(r"(?m)^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)\s*$", text):

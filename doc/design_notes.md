@@ -71,6 +71,31 @@ These notes keep what we learned while building Slarim on transistors: every des
 - **Dac bench step control.** Held from power-up for each code, the dac bench took about 84,000 time points and 470 s of elapsed time a run with gear steps and a 20 ps cap, too dear for a record over 150 draws. With trapezoidal steps and a 100 ps cap before the LO it takes 15,500 accepted points for the last code, against 28,400, and 238 s in all against 467 s (typical, nominal, scratch copies of the `signoff sim` deck of commit ee240dd run by hand with four runs side by side). The outputs at codes 32, 0 and 63 moved by 0.05, 0.05 and 0.05 mV at typical and by 0.17, 0.18 and 0.17 mV on the first draw, and the LSB by under 0.001 mV. The cap before the LO alone moved nothing by more than 0.002 mV.
 - **Hot headroom, settled.** Settled, the least VCE at 3.135 V and 85 C is 0.5035 V at fast, on the core tails (xq11 and xq12), against 0.5 V. The I quad is no longer the tightest device there. Raising bias_rf by about 5 mV would share the margin between the tails, the RF pair (0.516 V) and, at -20 C, the Q quad (0.518 V at fast), but it was not run, and the row is met at every corner.
 
+## Model
+
+`model/slarim.va` is a behavioural model of the whole part, compiled with OpenVAF, with the same ports as the transistor top. The model bench (`benches/model.py`) fits it at the corner from block runs of the analog top on the netlist that sign-off gives it (the extracted core, every other block on the schematic), runs the fitted model and the settled mixer bench at the same corner, and prints the model's gain, the transistors' gain and their difference. No block run contains the conversion gain.
+
+| Part of the model | Block run that sets it |
+|---|---|
+| Match, base voltage over the available voltage at 122.5 GHz | .ac with the quads held by DC, as the noise bench holds them |
+| RF pair transconductance into the Q row | the same .ac, reading the RF collector current through 0 V sources and the current that reaches the loads |
+| RF pair compression | DC sweep of a current across the RF bases, quads held |
+| Nodes between the rows, a second-order low-pass | .ac of a current injected across them, at 61.5, 122.5 and 183.5 GHz |
+| Delay between the rows | the Q row devices' transit at 122.5 GHz (collector over emitter current), quads held |
+| LO at the quads' junctions | .ac of the LO path at 61 GHz, times the share of the base voltage that a row steers at 61 GHz against the IF |
+| Steering of each row, tanh scale | DC sweep of each row's base voltage with the other row held |
+| Load and its pole, buffer gain and output resistance | .ac with a current injected at the loads and at the IF output |
+| Offset, its LO self-mixing part, DAC LSB and reach, supply current | operating points at codes 32, 0 and 63, and a 5 ns LO run from the operating point with the RF off |
+
+The comparator's offset and delay are parameters that the run which uses them sets.
+
+### Fit failures
+
+- **Floating injection counts half the current.** A floating current source between the two loads sees twice the single-ended resistance, so its transfer counts half the differential collector current. The first fit mixed the two counts and put a pole of the stacked nodes at 39 GHz. Every transfer is now taken in the floating count, with the RF collector current halved.
+- **Tanh fit of a degenerated pair.** A tanh fitted over the whole DC sweep of the RF pair read 16.5 mS against a slope of 13.9 mS at zero, because the degenerated pair stays linear longer than a tanh. The slope is now the linear term of a cubic through the points near zero, and only the voltage scale of the compression is fitted.
+- **Model gain high with a held stack.** With the stacked nodes as one factor at 122.5 GHz and the tanh product of the two rows, the model read 14.28 dB at typical against 12.85 dB for the transistors (first model bench run, `signoff sim` at typical). A transient of the transistors with the device currents saved showed why: the lower row passes the RF to its collectors at 0.94 and 0.89 of ideal switching for the two sidebands, and the output is 0.45 of the RF collector current against 0.64 for ideal switching. The nodes between the rows carry 61.5 and 183.5 GHz, not 122.5 GHz, and lag by about 1 ps, so the two sidebands reach the upper row with different phases against its LO. A pole between the rows alone read 14.70 dB, and a pole with the upper row's own delay 14.09 dB. With a second-order low-pass fitted to the injection's level and phase together and the lower row's transit added as a delay between the rows, the model reads within 0.6 dB of the transistors at the three corners (see below).
+- **Gain at the quad junctions.** The LO's share at the junctions, from the steering .ac, is 0.96 at every corner, so the soft switching of the 300 mV LO (2.9 dB drop with the LO halved) is mostly the tanh of the steering, whose scale is 82 to 96 mV against 52 mV for an ideal pair.
+
 ## Untrimmed offset
 
 - **The first mismatch draw.** The first draw of the sign-off's samples needs codes 5 to 9 at every corner, while the other four need codes near 32. We took its dac-bench draw at typical (extracted core, code 32, RF terminated, LO started at 150 ns after a settled power-up) into scratch copies in which the kit's mismatch of one device family, one block or one device group was scaled to zero while every random number was still drawn, so that every other device kept its own draw. The copy with the full draw reads -52.1 mV with the LO off and -106.7 mV with it on, where the whole bench read 106.4 mV before trim in the sign-off run of a clean clone of commit 6ef6442, so the dac bench and the whole bench draw the same mismatch for a seed. These copies were taken from the `signoff sim` deck of the dac bench at commit 6ef6442, before the LO feeds were matched, and run by hand. Without mismatch it reads -1.9 and -4.8 mV.
