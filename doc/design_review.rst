@@ -247,3 +247,33 @@ The landed design was reviewed with its core drawn and extracted, on a clean clo
      - moderate
      - Both phases of each pair run on Metal3 across the whole quad, the inner phase carried on to the outer columns, with the line levels and feed positions set so that the extracted capacitances and couplings balance. The I pair agrees within 5 % in total and into x1 and x2. The Q pair agrees within 9 % in total and 6 % in its summed coupling into the stacked nodes, with 12 % (0.035 fF) left on its coupling into c2 (design notes, drawn core).
      - ``signoff extract signoff/core.toml core`` before and after; ``signoff run signoff/core.toml`` at commit fb641ed, SIGNOFF PASS with the planted layout fault caught by LVS and the mixer gain at 12.46, 9.42 and 14.04 dB at typical, slow and fast and 6.68 dB at slow and 85 C (extracted core); nominal whole bench at typical, offset before trim 4.73 mV before and 2.79 mV after.
+
+Review of the model plan
+------------------------
+
+The plan for the model, its fit, its records and the second circuit fault was read against the budgets and the sign-off's rules before the model was built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 30 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - M1
+     - A slip in a circuit moves the fitted model and the transistors together, so model_gain cannot fail and the model fault catches nothing.
+     - serious
+     - The project keeps a row of its own on the model's gain, 6 dB or more at typical, and the fault is aimed at it.
+     - The fault entry of ``tests/faults/buffer_emitter_width.patch`` on model_gain_own. One model bench run at typical on a patched copy of commit e9c6671: the model's gain -2.19 dB, the transistors' -2.08 dB, model_gain met at 0.10 dB (design notes, model).
+   * - M2
+     - With about 12.8 dB at typical, a fault that costs 3 dB leaves 9.4 dB against the own row's 6 dB, and a slip in ``spice/core.cir`` moves nothing, because sign-off simulates the core from its layout.
+     - serious
+     - The slip sits in the IF buffer, which the models configuration simulates from its schematic, and costs about 15 dB. Its catch was shown on a patched copy before the fault entry was added.
+     - The same run as M1.
+   * - M3
+     - A model fitted from the LO transient that it is compared with makes gain_error near zero whatever its form, and a linearity sweep that ends before the model's 1 dB point tests nothing of its compression.
+     - serious
+     - The fit takes DC sweeps, .ac runs with the quads held or injected and operating points, and the bench's one LO transient of the transistors is the comparison. The linearity record sweeps to -5 dBm and runs a transistor point near the model's 1 dB point.
+     - The model bench at three corners in CI (model_gain, 0.09 to 0.51 dB in ``signoff sim`` of commit e9c6671); the linearity record.

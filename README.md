@@ -52,6 +52,10 @@ The core is drawn (`layout/core.py`, below) and every figure of this table comes
 | Least phase margin of the two bias loops | 45 degrees or more | 85.3 deg | 86.4 deg | 84.2 deg | stability | met |
 | Bias settled after a 1 us ramp | 100 ns or less | 0 ns | 0.7 ns | 0 ns | startup | met |
 | DSB noise figure, estimate | 15 dB or less (stretch) | 20.0 dB | 21.6 dB | 19.1 dB | noise | missed |
+| Model gain against the transistors, magnitude of the difference | 1 dB or less | 0.09 dB | 0.39 dB | 0.51 dB | model | met |
+| Model gain (the project's own row) | 6 dB or more | 12.75 dB | | | model | met |
+
+The two model rows come from `signoff sim signoff/slarim.toml model` of commit e9c6671 at the three corners, not from the CI run: the Verilog-A model, fitted from block runs at each corner, read 12.75, 10.38 and 14.73 dB against 12.85, 10.77 and 14.22 dB for the settled mixer bench on the extracted core (design notes, model).
 
 The drawn core passes DRC and LVS, and `signoff run signoff/core.toml` gave SIGNOFF PASS in the same CI run. In that run the models configuration ended SIGNOFF OPEN: all that failed stands in the pending list, the model, the logic's benches and the flow, which are not built yet, so the part is not signed off. The untrimmed offset over 50 draws a corner is recorded in `doc/offset_record.md`: 27.0 to 28.8 mV sigma, over the architecture's trim budget of 60 mV at three sigma (pending), with no draw beyond the trim's reach. The crossings that the locked corners do not pair are in `doc/crossings.md`, where every row that they run is met with the settled benches. The plots show the whole bench at typical, without and with mismatch, from an earlier run (commit 13c1b07, LO at 120 ns and reset released 3 ns after it) and are made by `tools/plot_whole.py`.
 
@@ -71,7 +75,7 @@ make sim              # installs the Python packages, builds the SAR library, ex
 make test             # the tests
 ```
 
-`make sim CORNER=slow` (or `fast`) runs the whole mixer at another corner and prints the gain, the gain at -22 dBm, the IF offset after trim and the supply current. `make cal SEED=7` powers up one mismatch draw, calibrates it and prints the code and the offset before and after trim. Both simulate the core as sign-off does, extracted from the drawn layout (`build/extracted/core.spice`, which they redraw and extract with `signoff extract signoff/core.toml core` when the layout script or the core's schematic is newer), and every printed line names the view. `VIEW=schematic` simulates the core's schematic instead. A whole-mixer run takes about 10 CPU minutes. `make signoff` runs the project's sign-off, `make layout` draws the core into `build/gds/core.gds`, and `make crossings` runs each block's shortest bench at the corners that the locked ones never pair (see `doc/crossings.md`, about 20 minutes on 8 cores). `make record-offset` runs the dac bench over 50 mismatch draws at each corner and writes `doc/offset_record.md`, the spread of the untrimmed offset against the trim reach (about 72 minutes on 8 cores).
+`make sim CORNER=slow` (or `fast`) runs the whole mixer at another corner and prints the gain, the gain at -22 dBm, the IF offset after trim and the supply current. `make cal SEED=7` powers up one mismatch draw, calibrates it and prints the code and the offset before and after trim. Both simulate the core as sign-off does, extracted from the drawn layout (`build/extracted/core.spice`, which they redraw and extract with `signoff extract signoff/core.toml core` when the layout script or the core's schematic is newer), and every printed line names the view. `VIEW=schematic` simulates the core's schematic instead. A whole-mixer run takes about 10 CPU minutes. `make signoff` runs the project's sign-off, `make layout` draws the core into `build/gds/core.gds`, and `make crossings` runs each block's shortest bench at the corners that the locked ones never pair (see `doc/crossings.md`, about 20 minutes on 8 cores). `make model CORNER=slow` fits the Verilog-A model (`model/slarim.va`, compiled with OpenVAF) from block runs at that corner and prints its gain, the transistors' gain on the extracted core and their difference, in about 4 CPU minutes. `make record-offset` runs the dac bench over 50 mismatch draws at each corner and writes `doc/offset_record.md`, the spread of the untrimmed offset against the trim reach (about 72 minutes on 8 cores).
 
 ## Sign-off
 
@@ -85,9 +89,10 @@ The project needs `signoff`, its sign-off command. `signoff run signoff/slarim.t
 | `layout/` | The gdstk script that draws the core, and the script of its plot |
 | `crossings/` | The corners of the crossing runs, outside sign-off |
 | `rtl/` | The SAR logic, its d_cosim wrapper and its make rules |
+| `model/` | The Verilog-A model of the part, which the model bench fits and OpenVAF compiles |
 | `benches/` | ngspice decks, one a bench, and the Python measures of their waveforms |
 | `signoff/` | The sign-off configuration, the locked limits and the pending list |
-| `tools/` | The runner behind `make sim` and `make cal`, and the generator of the headroom probes |
+| `tools/` | The runner behind `make sim`, `make cal` and `make model`, the record scripts and the generator of the headroom probes |
 | `tests/` | pytest tests, the project's own cases and the planted faults |
 | `doc/` | Design notes, the design review and the records of attempts at unmet rows |
 

@@ -93,8 +93,24 @@ The comparator's offset and delay are parameters that the run which uses them se
 
 - **Floating injection counts half the current.** A floating current source between the two loads sees twice the single-ended resistance, so its transfer counts half the differential collector current. The first fit mixed the two counts and put a pole of the stacked nodes at 39 GHz. Every transfer is now taken in the floating count, with the RF collector current halved.
 - **Tanh fit of a degenerated pair.** A tanh fitted over the whole DC sweep of the RF pair read 16.5 mS against a slope of 13.9 mS at zero, because the degenerated pair stays linear longer than a tanh. The slope is now the linear term of a cubic through the points near zero, and only the voltage scale of the compression is fitted.
-- **Model gain high with a held stack.** With the stacked nodes as one factor at 122.5 GHz and the tanh product of the two rows, the model read 14.28 dB at typical against 12.85 dB for the transistors (first model bench run, `signoff sim` at typical). A transient of the transistors with the device currents saved showed why: the lower row passes the RF to its collectors at 0.94 and 0.89 of ideal switching for the two sidebands, and the output is 0.45 of the RF collector current against 0.64 for ideal switching. The nodes between the rows carry 61.5 and 183.5 GHz, not 122.5 GHz, and lag by about 1 ps, so the two sidebands reach the upper row with different phases against its LO. A pole between the rows alone read 14.70 dB, and a pole with the upper row's own delay 14.09 dB. With a second-order low-pass fitted to the injection's level and phase together and the lower row's transit added as a delay between the rows, the model reads within 0.6 dB of the transistors at the three corners (see below).
+- **Model gain high with a held stack.** With the stacked nodes as one factor at 122.5 GHz and the tanh product of the two rows, the model read 14.28 dB at typical against 12.85 dB for the transistors (first model bench run, `signoff sim` at typical). A transient of the transistors with the device currents saved showed why: the lower row passes the RF to its collectors at 0.94 and 0.89 of ideal switching for the two sidebands, and the output is 0.45 of the RF collector current against 0.64 for ideal switching. The nodes between the rows carry 61.5 and 183.5 GHz, not 122.5 GHz, and lag by about 1 ps, so the two sidebands reach the upper row with different phases against its LO. With the same netlist, a pole between the rows alone read 14.70 dB, and a pole with the upper row's own delay 14.09 dB (scratch fits in the model bench's functions). With a second-order low-pass fitted to the injection's level and phase together and the lower row's transit added as a delay between the rows, the model reads within 0.6 dB of the transistors at the three corners (see below).
 - **Gain at the quad junctions.** The LO's share at the junctions, from the steering .ac, is 0.96 at every corner, so the soft switching of the 300 mV LO (2.9 dB drop with the LO halved) is mostly the tanh of the steering, whose scale is 82 to 96 mV against 52 mV for an ideal pair.
+
+### Fit at the corners
+
+`signoff sim signoff/slarim.toml model --corner typical,slow,fast --samples 0 -j 3` of commit e9c6671 (extracted core, every other block on the schematic):
+
+| Corner | Model | Transistors | Difference | Between the rows | Delay | Steering scale I / Q |
+|---|---|---|---|---|---|---|
+| typical | 12.75 dB | 12.85 dB | 0.09 dB | 220 GHz, quality 0.60 | 0.56 ps | 88.5 / 86.7 mV |
+| slow | 10.38 dB | 10.77 dB | 0.39 dB | 195 GHz, quality 0.56 | 0.62 ps | 82.0 / 81.1 mV |
+| fast | 14.73 dB | 14.22 dB | 0.51 dB | 253 GHz, quality 0.64 | 0.50 ps | 96.3 / 93.2 mV |
+
+The low-pass fits the injection within 0.12 dB and 0.9 degrees at the three frequencies, and its fitted delay is zero, so the delay between the rows is the lower row's transit alone. The model has no loss of its own for the RF pair in switching. In the transistor transient at typical with the device currents saved (a scratch copy of the model bench's mixer run), the RF base voltage is 3 % under its value with the quads held, and the RF collector current a volt of base voltage a further 3 % under.
+
+### Planted fault
+
+The second circuit fault types the IF buffer's emitter resistors at a tenth of their width (`tests/faults/buffer_emitter_width.patch`). The buffer is simulated from its schematic in the models configuration, so the slip moves the model's fit. One model bench run at typical on a patched copy of commit e9c6671 read the model's gain at -2.19 dB and the transistors' at -2.08 dB, with the buffer's open-circuit gain at 0.70 against 3.94. The project's own model gain row (6 dB or more at typical) fails, and model_gain is met at 0.10 dB, because the fit sees the slip as the transistors do.
 
 ## Untrimmed offset
 
@@ -180,6 +196,7 @@ One ngspice thread a run, extracted core and every other block on the schematic.
 | noise | 167 ns and four .noise points | 142 to 163 s elapsed a run, from its log (its analysis count covers only the .noise part) | | 3 |
 | startup | 2.3 us | 5 to 7 s wall a run, from its run folder's file times | | 3 |
 | stability | .ac and two operating points a loop | under 1.1 s a loop | | 3 |
+| model | block runs (operating points, DC sweeps, .ac, a 5 ns LO run from the operating point), the mixer bench and the model's 8 ns run | 229 to 257 s a corner, of which the mixer bench 126 to 136 s, the LO run 79 to 94 s, the other block runs 20 to 35 s and the model 0.3 s (`signoff sim` of commit e9c6671, three corners side by side on a machine shared with other runs) | | 3, and 1 more for the planted fault |
 | powerup | 120 ns, no LO | 20 to 30 s (23 s alone at slow), from signoff sim of commit 8577c0d with 20 draws a corner at -j 2; 8 to 58 s in the CI run of commit aeeae52 | 7,700 | 3 nominal and 60 mismatch |
 
 The 90 ns of power-up added before the LO cost the mixer bench about a fifth more time points (27,800 to 28,800 against 23,400 to 24,300), and the dac bench, which now powers up once for each code, about twice its points (about 84,000 against 39,500 to 40,700). The whole bench's two-period offset windows added 6 ns with the LO running, about 8 to 15 % of its points against the CI run of commit 13c1b07. The whole bench misses the 6 CPU minute aim at typical by 57 to 77 % on that machine, and by about 45 % in the run of commit 1ab7232. The 20 ns of bias settling before the LO added about 1 % of time points. Before the gain window grew from one to two IF periods it took 466 to 596 s in CI (commit 4671119). The looser step control for the search met the aim (274 to 327 s at typical in the CI run of commit a94ec52) but read the offset of mismatch draws wrong (see the benches above).
