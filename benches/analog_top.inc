@@ -1,7 +1,9 @@
 .include $ROOT/spice/slarim.cir
 
 * RF, TWO 50 OHM SOURCES IN ANTIPHASE
-.param arf='sqrt(8*100*1e-3*pow(10, prf_dbm/10))/2'
+* The expression holds no space, because the sign-off reads a quoted value after '=' only up to its
+* first space and would then refuse a sweep of prf_dbm as unused.
+.param arf='sqrt(8*100*1e-3*pow(10,prf_dbm/10))/2'
 .csparam arf=arf
 .csparam lo_delay=lo_delay
 vrfp rf_emfp 0 sin(0 {arf} 122.5g {rf_delay} 0 0)
