@@ -3,7 +3,7 @@ SEED ?= 7
 VIEW ?= extracted
 PYTHON ?= python3
 
-.PHONY: all sim cal test deps signoff layout crossings record-offset model datasheet clean
+.PHONY: all sim cal test deps signoff layout crossings record-offset record-linearity record-lo model datasheet clean
 
 all: sim
 
@@ -61,6 +61,17 @@ record-offset: deps cosim layout
 	-signoff sim records/offset.toml dac --corner typical,slow,fast --samples 50 -j $(JOBS) \
 		--out build/record-offset 2>&1 | tee build/record-offset.log
 	$(PYTHON) tools/offset_record.py build/record-offset doc/offset_record.md --command "make record-offset"
+
+# The model fitted afresh at each corner and swept over RF power or LO amplitude, beside a few
+# mixer bench runs with the extracted core. The script writes the record with every failed run
+# and its reason, and then exits non-zero if any run failed.
+record-linearity: deps cosim layout
+	rm -rf build/record-linearity
+	$(PYTHON) tools/model_records.py linearity build/record-linearity doc/linearity_record.md --command "make record-linearity"
+
+record-lo: deps cosim layout
+	rm -rf build/record-lo
+	$(PYTHON) tools/model_records.py lo build/record-lo doc/lo_record.md --command "make record-lo"
 
 model datasheet:
 	@echo "make $@: the $@ is not built yet" >&2; exit 1
