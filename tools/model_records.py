@@ -76,12 +76,15 @@ def corner_conditions():
 
 
 def signoff_sim(arguments, log):
-    """Runs signoff sim, echoes and keeps what it prints, and returns that text and the exit code."""
+    """Runs signoff sim, echoes and keeps what it prints, and returns that text, the exit code and the command."""
     command = ["signoff", "sim", CONFIG, *arguments]
     log.parent.mkdir(parents=True, exist_ok=True)
     print("$ " + " ".join(command), flush=True)
     with open(log, "w") as output:
-        done = subprocess.Popen(command, cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+        try:
+            done = subprocess.Popen(command, cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+        except OSError as error:
+            raise RecordError(f"can't start signoff: {error}") from None
         lines = []
         for line in done.stdout:
             sys.stdout.write(line)
@@ -203,9 +206,9 @@ def model_sweep(out, cards, name, values):
 
 # RECORDS
 
-def cell(found, unit="dB"):
+def cell(found):
     gain, _ = found
-    return "failed" if gain is None else f"{gain:.2f} {unit}"
+    return "failed" if gain is None else f"{gain:.2f} dB"
 
 
 def difference(model_found, transistor_found):
