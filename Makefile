@@ -3,7 +3,7 @@ SEED ?= 7
 VIEW ?= extracted
 PYTHON ?= python3
 
-.PHONY: all sim cal test deps signoff layout crossings record-offset model datasheet clean
+.PHONY: all sim cal test deps signoff layout crossings record-offset record-linearity record-lo model datasheet clean
 
 all: sim
 
@@ -62,8 +62,20 @@ record-offset: deps cosim layout
 		--out build/record-offset 2>&1 | tee build/record-offset.log
 	$(PYTHON) tools/offset_record.py build/record-offset doc/offset_record.md --command "make record-offset"
 
+# The model fitted afresh at each corner and swept over RF power or LO amplitude, beside a few
+# mixer bench runs with the extracted core. The script writes the record with every failed run
+# and its reason, and then exits non-zero if any run failed.
+record-linearity: deps cosim layout
+	rm -rf build/record-linearity
+	$(PYTHON) tools/model_records.py linearity build/record-linearity doc/linearity_record.md --command "make record-linearity"
+
+record-lo: deps cosim layout
+	rm -rf build/record-lo
+	$(PYTHON) tools/model_records.py lo build/record-lo doc/lo_record.md --command "make record-lo"
+
 # MODEL
-# The bench compiles the model from source itself; this copy serves the records.
+# The model bench compiles its own copy. This one is made first, so that an OpenVAF error stops
+# make model before the block runs.
 build/model/slarim.osdi: model/slarim.va
 	mkdir -p build/model
 	openvaf model/slarim.va -o $@ > build/model/openvaf.log 2>&1 || { cat build/model/openvaf.log; exit 1; }
