@@ -69,6 +69,7 @@ These notes keep what we learned while building Slarim on transistors: every des
 - **Creep after a DAC code step.** A first settled dac bench changed the code 5 and 9 ns after the LO start and failed its own check: 2 to 4 ns after the step from code 32 to 0 the IF output still moved by about 0.1 mV/ns (111.28 and 111.40 mV over the halves of 167 to 169 ns at slow), which the self-heating of the core and buffer devices explains (the kit's thermal time constant of an Nx=1 npn13G2 is about 5 ns). Each code is now held from power-up in a run of its own (alterparam and reset keep the mismatch draw), which costs fewer time points than waiting out the creep with the LO running. A reset drops the saved device currents, so the deck repeats its save before each run.
 - **Creep after the LO start.** The LO start moves the offset in the same way. On the first mismatch draw at typical the whole bench read -106.55 and -106.77 mV over the halves of its offset window before trim (123 to 127 ns), about 0.1 mV/ns, where the nominal run moves by 0.015 mV. Trimmed, the same draw reads -0.096 and -0.080 mV 34 ns after the LO start. An offset before trim is therefore held to 0.5 mV between halves, and a trimmed one to 0.1 mV. The part of the creep that remains after the window was not run, so an offset before trim of 100 mV may still be off by a few tenths of a percent.
 - **Dac bench step control.** Held from power-up for each code, the dac bench took about 84,000 time points and 470 s of elapsed time a run with gear steps and a 20 ps cap, too dear for a record over 150 draws. With trapezoidal steps and a 100 ps cap before the LO it takes 15,500 accepted points for the last code, against 28,400, and 238 s in all against 467 s (typical, nominal, scratch copies of the `signoff sim` deck of commit ee240dd run by hand with four runs side by side). The outputs at codes 32, 0 and 63 moved by 0.05, 0.05 and 0.05 mV at typical and by 0.17, 0.18 and 0.17 mV on the first draw, and the LSB by under 0.001 mV. The cap before the LO alone moved nothing by more than 0.002 mV.
+- **Parameter sweep refused.** `signoff sim ... mixer --at prf_dbm=-22` stopped with "the deck of bench mixer never uses {prf_dbm}". The sign-off reads a quoted `.param` value only up to its first space, and the RF level expression of the analog top held one after a comma. The expression is now written without spaces, and the mixer bench still reads 12.845 dB at typical and -34 dBm. The fault in the sign-off is listed in the pending list.
 - **Hot headroom, settled.** Settled, the least VCE at 3.135 V and 85 C is 0.5035 V at fast, on the core tails (xq11 and xq12), against 0.5 V. The I quad is no longer the tightest device there. Raising bias_rf by about 5 mV would share the margin between the tails, the RF pair (0.516 V) and, at -20 C, the Q quad (0.518 V at fast), but it was not run, and the row is met at every corner.
 
 ## Model
@@ -107,6 +108,10 @@ The comparator's offset and delay are parameters that the run which uses them se
 | fast | 14.73 dB | 14.22 dB | 0.51 dB | 253 GHz, quality 0.64 | 0.50 ps | 96.3 / 93.2 mV |
 
 The low-pass fits the injection within 0.12 dB and 0.9 degrees at the three frequencies, and its fitted delay is zero, so the delay between the rows is the lower row's transit alone. The model has no loss of its own for the RF pair in switching. In the transistor transient at typical with the device currents saved (a scratch copy of the model bench's mixer run), the RF base voltage is 3 % under its value with the quads held, and the RF collector current a volt of base voltage a further 3 % under.
+
+### Records
+
+`make record-linearity` and `make record-lo` on commit 28b678c fit the model at each corner and sweep it, beside mixer bench runs with the extracted core. Over RF power the model stays within 0.51 dB of the transistors at -34 dBm, -22 dBm and the whole dBm nearest its input 1 dB point (-16.9, -17.2 and -16.5 dBm at typical, slow and fast), and it compresses with them (`doc/linearity_record.md`). Over LO drive it holds only near the 300 mV that it is compared at: with the LO halved it reads 1.09, 0.12 and 2.08 dB above the transistors at typical, slow and fast (`doc/lo_record.md`). The transistors lose 2.9 to 3.7 dB when the LO is halved and the model 1.3 to 2.2 dB, so the switching of a weak LO is softer than the tanh of the DC steering with the junction share at 61 GHz. The LO drive row is judged on the transistors, so nothing rests on the model there.
 
 ### Planted fault
 
