@@ -111,7 +111,7 @@ The low-pass fits the injection within 0.12 dB and 0.9 degrees at the three freq
 
 ### Records
 
-`make record-linearity` and `make record-lo` on commit 28b678c fit the model at each corner and sweep it, beside mixer bench runs with the extracted core. Over RF power the model stays within 0.51 dB of the transistors at -34 dBm, -22 dBm and the whole dBm nearest its input 1 dB point (-16.9, -17.2 and -16.5 dBm at typical, slow and fast), and it compresses with them (`doc/linearity_record.md`). Over LO drive it holds only near the 300 mV that it is compared at: with the LO halved it reads 1.09, 0.12 and 2.08 dB above the transistors at typical, slow and fast (`doc/lo_record.md`). The transistors lose 2.9 to 3.7 dB when the LO is halved and the model 1.3 to 2.2 dB, so the switching of a weak LO is softer than the tanh of the DC steering with the junction share at 61 GHz. The LO drive row is judged on the transistors, so nothing rests on the model there.
+`make record-linearity` and `make record-lo` on commit 28b678c fit the model at each corner and sweep it, beside mixer bench runs with the extracted core. Over RF power the model stays within 0.51 dB of the transistors at -34 dBm, -22 dBm and the whole dBm nearest its input 1 dB point (-16.9, -17.2 and -16.5 dBm at typical, slow and fast), and it compresses with them (`doc/linearity_record.md`). Over LO drive it holds only near the 300 mV that it is compared at: with the LO halved it reads 1.09, 0.12 and 2.08 dB above the transistors at typical, slow and fast (`doc/lo_record.md`). With the LO halved the transistors lose 2.88, 1.81 and 3.72 dB and the model 1.70, 1.30 and 2.15 dB, so the switching of a weak LO is softer than the tanh of the DC steering with the junction share at 61 GHz. The LO drive row is judged on the transistors, so nothing rests on the model there.
 
 ### Planted fault
 
