@@ -3,7 +3,7 @@ SEED ?= 7
 VIEW ?= extracted
 PYTHON ?= python3
 
-.PHONY: all sim cal test deps signoff layout crossings record-offset model datasheet clean
+.PHONY: all sim cal test deps signoff layout crossings record-offset record-calibration model datasheet clean
 
 all: sim
 
@@ -61,6 +61,30 @@ record-offset: deps cosim layout
 	-signoff sim records/offset.toml dac --corner typical,slow,fast --samples 50 -j $(JOBS) \
 		--out build/record-offset 2>&1 | tee build/record-offset.log
 	$(PYTHON) tools/offset_record.py build/record-offset doc/offset_record.md --command "make record-offset"
+
+# The calibration of 200 draws a corner through the Verilog-A model and the sar logic, with the
+# DAC and comparator spread resampled from the offset record and the comparator bench. The fit
+# and the comparator samples take about 30 minutes on 3 cores, and the draws about 5. The whole
+# bench's draws of seeds 1 to 5 take about 25 minutes more on 8 cores. They run only when WHOLE_RUN
+# is left at its own folder and that holds none, so that WHOLE_RUN can point at earlier runs.
+CALIBRATION_RUN = build/record-calibration
+WHOLE_RUN ?= $(CALIBRATION_RUN)/whole
+WHOLE_ARGUMENT = $(if $(filter-out $(CALIBRATION_RUN)/whole,$(WHOLE_RUN)), WHOLE_RUN=$(WHOLE_RUN))
+
+record-calibration: deps cosim layout
+	mkdir -p $(CALIBRATION_RUN)
+	-signoff sim signoff/slarim.toml model --corner typical,slow,fast --samples 0 -j 3 \
+		--out $(CALIBRATION_RUN)/fit 2>&1 | tee $(CALIBRATION_RUN)/fit.log
+	-signoff sim signoff/slarim.toml comparator --corner typical,slow,fast --samples 50 -j 3 \
+		--out $(CALIBRATION_RUN)/comparator 2>&1 | tee $(CALIBRATION_RUN)/comparator.log
+	if [ "$(WHOLE_RUN)" = "$(CALIBRATION_RUN)/whole" ] && ! ls -d $(WHOLE_RUN)/spec/whole/*_sample_* > /dev/null 2>&1; then \
+		signoff sim signoff/slarim.toml whole --corner typical,slow,fast --samples 5 -j $(JOBS) \
+			--out $(WHOLE_RUN) 2>&1 | tee $(CALIBRATION_RUN)/whole.log; fi
+	rm -rf $(CALIBRATION_RUN)/draws
+	$(PYTHON) tools/calibration_record.py doc/calibration_record.md --fit $(CALIBRATION_RUN)/fit \
+		--comparator $(CALIBRATION_RUN)/comparator --whole $(WHOLE_RUN) --runs $(CALIBRATION_RUN)/draws \
+		--command "make record-calibration$(WHOLE_ARGUMENT)" > $(CALIBRATION_RUN)/record.log 2>&1; \
+		status=$$?; cat $(CALIBRATION_RUN)/record.log; exit $$status
 
 model datasheet:
 	@echo "make $@: the $@ is not built yet" >&2; exit 1
