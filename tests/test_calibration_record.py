@@ -209,16 +209,18 @@ def searched_code(parameters, load=1e3):
 
 
 @pytest.mark.parametrize("comparator_offset", [8e-3, -8e-3])
-def test_one_model_draw_through_the_logic(tmp_path, comparator_offset):
+def test_one_model_draw_through_the_logic(tmp_path, monkeypatch, comparator_offset):
     if not (ROOT / "build" / "cosim" / "sar_cosim.so").is_file():
         pytest.fail("build/cosim/sar_cosim.so is missing; run make cosim")
     card = record.model.read_card(CARD)
     parameters = dict(card, **record.draw_parameters((-63.40, 49.07, -170.74), card["v_offset_lo"]),
                       cmp_offset=comparator_offset)
-    osdi = record.model.compile_model(tmp_path / "openvaf")
+    record.model.compile_model(tmp_path / "openvaf")
     job = {"corner": "typical", "kind": "resampled", "number": 1, "offset_seed": 22, "comparator_sample": 1,
            "deck": record.draw_deck(parameters, [".param vdd=3.3", ".param vdd_logic=1.2"])}
-    result = record.run_draw(job, tmp_path / "draw", osdi)
+    # relative paths, as the make target passes them
+    monkeypatch.chdir(tmp_path)
+    [result] = record.run_all([job], Path("draws"), Path("openvaf") / "slarim.osdi", workers=1)
     assert "reason" not in result, result.get("reason")
     code, offset_mv = searched_code(parameters)
     assert result["code"] == code

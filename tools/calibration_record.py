@@ -382,6 +382,8 @@ def run_draw(job, folder, osdi):
 
 
 def run_all(job_list, folder, osdi, workers=WORKERS):
+    # ngspice runs in each draw's folder, so every path it is given must be absolute.
+    folder, osdi = Path(folder).resolve(), Path(osdi).resolve()
     folders = [folder / job["corner"] / f"{job['kind'].replace(' ', '_')}_{job['number']}" for job in job_list]
     try:
         with concurrent.futures.ProcessPoolExecutor(max_workers=workers, initializer=limit_cpu) as pool:
