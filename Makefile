@@ -3,7 +3,7 @@ SEED ?= 7
 VIEW ?= extracted
 PYTHON ?= python3
 
-.PHONY: all sim cal test deps signoff layout crossings record-offset record-linearity record-lo model datasheet clean
+.PHONY: all sim cal test deps signoff layout crossings record-offset record-linearity record-lo record-calibration model datasheet clean
 
 all: sim
 
@@ -72,6 +72,31 @@ record-linearity: deps cosim layout
 record-lo: deps cosim layout
 	rm -rf build/record-lo
 	$(PYTHON) tools/model_records.py lo build/record-lo doc/lo_record.md --command "make record-lo"
+
+# The calibration of 200 draws a corner through the Verilog-A model and the sar logic, with the
+# DAC and comparator spread resampled from the offset record and the comparator bench. The fit
+# takes about 5 minutes, the comparator samples about 10 on 8 cores, and the draws about 5. The whole
+# bench's draws of seeds 1 to 5 take about 25 minutes more on 8 cores. They run only when WHOLE_RUN
+# is left at its own folder and that holds none, so that WHOLE_RUN can point at earlier runs.
+CALIBRATION_RUN = build/record-calibration
+WHOLE_RUN ?= $(CALIBRATION_RUN)/whole
+WHOLE_ARGUMENT = $(if $(filter-out $(CALIBRATION_RUN)/whole,$(WHOLE_RUN)), WHOLE_RUN=$(WHOLE_RUN))
+
+record-calibration: deps cosim layout
+	mkdir -p $(CALIBRATION_RUN)
+	-signoff sim signoff/slarim.toml model --corner typical,slow,fast --samples 0 -j 3 \
+		--out $(CALIBRATION_RUN)/fit 2>&1 | tee $(CALIBRATION_RUN)/fit.log
+	-signoff sim signoff/slarim.toml comparator --corner typical,slow,fast --samples 50 -j $(JOBS) \
+		--out $(CALIBRATION_RUN)/comparator 2>&1 | tee $(CALIBRATION_RUN)/comparator.log
+	if [ "$(WHOLE_RUN)" = "$(CALIBRATION_RUN)/whole" ] && ! ls -d $(WHOLE_RUN)/spec/whole/*_sample_* > /dev/null 2>&1; then \
+		signoff sim signoff/slarim.toml whole --corner typical,slow,fast --samples 5 -j $(JOBS) \
+			--out $(WHOLE_RUN) 2>&1 | tee $(CALIBRATION_RUN)/whole.log; fi
+	rm -rf $(CALIBRATION_RUN)/draws
+	$(PYTHON) tools/calibration_record.py doc/calibration_record.md --fit $(CALIBRATION_RUN)/fit \
+		--comparator $(CALIBRATION_RUN)/comparator --whole $(WHOLE_RUN) --runs $(CALIBRATION_RUN)/draws \
+		--command "make record-calibration$(WHOLE_ARGUMENT)" > $(CALIBRATION_RUN)/record.log 2>&1; \
+		status=$$?; cat $(CALIBRATION_RUN)/record.log; exit $$status
+
 
 # MODEL
 # The model bench compiles its own copy. This one is made first, so that an OpenVAF error stops

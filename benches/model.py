@@ -407,6 +407,11 @@ def fit_steering(sweep):
     return abs(scale), math.sqrt(np.mean((np.tanh(voltage / scale) - share) ** 2))
 
 
+def loaded_share(r_if):
+    """Share of the model's own IF voltage that reaches the bench's 1 kohm load at DC."""
+    return IF_LOAD[0] / (IF_LOAD[0] + 2 * r_if)
+
+
 def parallel(*impedances):
     return 1 / sum(1 / impedance for impedance in impedances)
 
@@ -465,6 +470,11 @@ def fit(folder, header, netlist):
     z_out = 1 / (1 / ac["out"][IF_HZ]["if"] - 1 / z_bench)
     open_gain = abs(loaded_gain * (z_bench + z_out) / z_bench)
 
+    # OFFSET AND DAC
+    # The operating points read the output under the IF load, and the model adds these terms ahead
+    # of its output resistance, so they are taken back to the open output.
+    share = loaded_share(z_out.real / 2)
+
     # LO PATH AND SWITCHING
     # The quads' bases take the LO from the ports through the coupling capacitors, and each row's
     # junctions take a share of the base voltage that the steering runs give.
@@ -489,11 +499,11 @@ def fit(folder, header, netlist):
         "r_if": z_out.real / 2,
         "v_if_cm": dac["cm_32"],
         "i_supply": dac["supply_32"],
-        "v_offset": dac["if_32"],
-        "v_offset_lo": 1e-3 * offset_lo_mv - dac["if_32"],
+        "v_offset": dac["if_32"] / share,
+        "v_offset_lo": (1e-3 * offset_lo_mv - dac["if_32"]) / share,
         "v_lo_ref": LO_AVAILABLE * math.sqrt((a_lo_i ** 2 + a_lo_q ** 2) / 2),
-        "dac_lsb": (dac["if_32"] - dac["if_63"]) / 31,
-        "dac_reach": dac["if_0"] - dac["if_32"],
+        "dac_lsb": (dac["if_32"] - dac["if_63"]) / 31 / share,
+        "dac_reach": (dac["if_0"] - dac["if_32"]) / share,
     }
     checks = {
         "gm_rf_dc": gm_dc,
