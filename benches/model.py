@@ -125,11 +125,12 @@ def top_deck(title, header, netlist, control, **params):
 
 def run(folder, deck_text, extra_osdi=()):
     """Runs one deck in its own folder and returns its log; any failed analysis fails the bench."""
+    folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     stability.spiceinit(folder)
     if extra_osdi:
         with open(folder / ".spiceinit", "a") as spiceinit:
-            spiceinit.writelines(f"osdi {path}\n" for path in extra_osdi)
+            spiceinit.writelines(f"osdi {Path(path).resolve()}\n" for path in extra_osdi)
     (folder / "run.sp").write_text(deck_text)
     environment = os.environ | {"SPICE_USERINIT_DIR": str(folder), "PDK": "ihp-sg13g2"}
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -529,6 +530,7 @@ def fit(folder, header, netlist):
 
 def compile_model(folder):
     """The model compiled from source with OpenVAF into folder."""
+    folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     target = folder / "slarim.osdi"
     done = subprocess.run(["openvaf", str(SOURCE), "-o", str(target)], capture_output=True, text=True)

@@ -12,7 +12,7 @@ from measure import MeasureError  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
 SHORT_RECORD = CASES / "offset_record_short.md"
-CARD = CASES / "slarim_typical_card.spice"
+CARD = CASES / "slarim_typical_card.spice"  # the model bench's card at typical, from the fit of make record-calibration on commit 63848d6
 
 
 # OFFSET RECORD
@@ -115,7 +115,7 @@ def test_unfinished_fit_fails(tmp_path):
         record.fitted(tmp_path, "typical")
     (folder / "command.log").write_text("gain_error_db = 1.8558\n")
     card, params = record.fitted(tmp_path, "typical")
-    assert card["dac_lsb"] == pytest.approx(0.003646989) and params == [".param vdd=3.3", ".param vdd_logic=1.2"]
+    assert card["dac_lsb"] == pytest.approx(0.0038480764) and params == [".param vdd=3.3", ".param vdd_logic=1.2"]
 
 
 # DRAW MEASUREMENT

@@ -57,6 +57,8 @@ The core is drawn (`layout/core.py`, below) and every figure of this table comes
 
 The two model rows come from `signoff sim signoff/slarim.toml model` of commit e9c6671 at the three corners, not from the CI run: the Verilog-A model, fitted from block runs at each corner, read 12.75, 10.38 and 14.73 dB against 12.85, 10.77 and 14.22 dB for the settled mixer bench on the extracted core (design notes, model).
 
+The records that CI cannot carry run the fitted model, each as a make target whose result is committed in `doc/` with the transistor runs that it is compared with. Over RF power from -50 to -5 dBm the model's input 1 dB point is -16.9, -17.2 and -16.5 dBm at typical, slow and fast, and it stays within 0.51 dB of the mixer bench at -34 dBm, -22 dBm and near that point (`doc/linearity_record.md`). Over LO drive it holds only near the 300 mV that it is fitted for, and reads up to 2.1 dB above the transistors with the LO halved (`doc/lo_record.md`). The calibration of 200 model draws a corner through the model's DAC and comparator and the SAR logic in d_cosim, with the offset, reach and comparator offset resampled from transistor runs, ends every draw within 16 cycles and leaves at most 8.75, 8.50 and 10.21 mV after trim, with none beyond 20 mV (0 of 200 a corner, 0 to 1.8 % at 95 %), and on the sign-off's seeds 1 to 5 it ends on the whole bench's code or one code away (`doc/calibration_record.md`).
+
 The drawn core passes DRC and LVS, and `signoff run signoff/core.toml` gave SIGNOFF PASS in the same CI run. In that run the models configuration ended SIGNOFF OPEN: all that failed stands in the pending list, the model, the logic's benches and the flow, which are not built yet, so the part is not signed off. The untrimmed offset over 50 draws a corner is recorded in `doc/offset_record.md`: 27.0 to 28.8 mV sigma, over the architecture's trim budget of 60 mV at three sigma (pending), with no draw beyond the trim's reach. The crossings that the locked corners do not pair are in `doc/crossings.md`, where every row that they run is met with the settled benches. The plots show the whole bench at typical, without and with mismatch, from an earlier run (commit 13c1b07, LO at 120 ns and reset released 3 ns after it) and are made by `tools/plot_whole.py`.
 
 ![core layout](doc/core_layout.png)
@@ -75,7 +77,7 @@ make sim              # installs the Python packages, builds the SAR library, ex
 make test             # the tests
 ```
 
-`make sim CORNER=slow` (or `fast`) runs the whole mixer at another corner and prints the gain, the gain at -22 dBm, the IF offset after trim and the supply current. `make cal SEED=7` powers up one mismatch draw, calibrates it and prints the code and the offset before and after trim. Both simulate the core as sign-off does, extracted from the drawn layout (`build/extracted/core.spice`, which they redraw and extract with `signoff extract signoff/core.toml core` when the layout script or the core's schematic is newer), and every printed line names the view. `VIEW=schematic` simulates the core's schematic instead. A whole-mixer run takes about 10 CPU minutes. `make signoff` runs the project's sign-off, `make layout` draws the core into `build/gds/core.gds`, and `make crossings` runs each block's shortest bench at the corners that the locked ones never pair (see `doc/crossings.md`, about 20 minutes on 8 cores). `make model CORNER=slow` fits the Verilog-A model (`model/slarim.va`, compiled with OpenVAF) from block runs at that corner and prints its gain, the transistors' gain on the extracted core and their difference, in about 4 CPU minutes. `make record-offset` runs the dac bench over 50 mismatch draws at each corner and writes `doc/offset_record.md`, the spread of the untrimmed offset against the trim reach (about 72 minutes on 8 cores).
+`make sim CORNER=slow` (or `fast`) runs the whole mixer at another corner and prints the gain, the gain at -22 dBm, the IF offset after trim and the supply current. `make cal SEED=7` powers up one mismatch draw, calibrates it and prints the code and the offset before and after trim. Both simulate the core as sign-off does, extracted from the drawn layout (`build/extracted/core.spice`, which they redraw and extract with `signoff extract signoff/core.toml core` when the layout script or the core's schematic is newer), and every printed line names the view. `VIEW=schematic` simulates the core's schematic instead. A whole-mixer run takes about 10 CPU minutes. `make signoff` runs the project's sign-off, `make layout` draws the core into `build/gds/core.gds`, and `make crossings` runs each block's shortest bench at the corners that the locked ones never pair (see `doc/crossings.md`, about 20 minutes on 8 cores). `make model CORNER=slow` fits the Verilog-A model (`model/slarim.va`, compiled with OpenVAF) from block runs at that corner and prints its gain, the transistors' gain on the extracted core and their difference, in about 4 CPU minutes. `make record-linearity`, `make record-lo` and `make record-calibration` run the model records (about 12, 11 and 25 minutes on 8 cores). `make record-offset` runs the dac bench over 50 mismatch draws at each corner and writes `doc/offset_record.md`, the spread of the untrimmed offset against the trim reach (about 72 minutes on 8 cores).
 
 ## Sign-off
 

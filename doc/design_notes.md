@@ -109,9 +109,15 @@ The comparator's offset and delay are parameters that the run which uses them se
 
 The low-pass fits the injection within 0.12 dB and 0.9 degrees at the three frequencies, and its fitted delay is zero, so the delay between the rows is the lower row's transit alone. The model has no loss of its own for the RF pair in switching. In the transistor transient at typical with the device currents saved (a scratch copy of the model bench's mixer run), the RF base voltage is 3 % under its value with the quads held, and the RF collector current a volt of base voltage a further 3 % under.
 
+The model's own deck keeps ngspice's default tolerances. With reltol 1e-6 and gear steps its gain moved by at most 0.03 dB at the three corners (scratch runs of the fitted cards of commit e9c6671).
+
 ### Records
 
 `make record-linearity` and `make record-lo` on commit 28b678c fit the model at each corner and sweep it, beside mixer bench runs with the extracted core. Over RF power the model stays within 0.51 dB of the transistors at -34 dBm, -22 dBm and the whole dBm nearest its input 1 dB point (-16.9, -17.2 and -16.5 dBm at typical, slow and fast), and it compresses with them (`doc/linearity_record.md`). Over LO drive it holds only near the 300 mV that it is compared at: with the LO halved it reads 1.09, 0.12 and 2.08 dB above the transistors at typical, slow and fast (`doc/lo_record.md`). With the LO halved the transistors lose 2.88, 1.81 and 3.72 dB and the model 1.70, 1.30 and 2.15 dB, so the switching of a weak LO is softer than the tanh of the DC steering with the junction share at 61 GHz. The LO drive row is judged on the transistors, so nothing rests on the model there.
+
+`make record-calibration` on commit 63848d6 runs 200 draws a corner through the model's trim DAC and comparator and the SAR logic in d_cosim, each with one whole draw of the offset record (its outputs at codes 32, 0 and 63) and one comparator bench sample resampled with a fixed seed. No draw failed, done rose within 13 cycles every time, and the worst draws ended 8.75, 8.50 and 10.21 mV after trim at typical, slow and fast, none beyond 20 mV (`doc/calibration_record.md`). On the sign-off's seeds 1 to 5 the model ends on the whole bench's code at typical and on it or one code away at slow and fast, within 5.1 mV of its offset after trim. The record names the tree as dirty: beyond commit 63848d6 it held only the absolute paths in the model bench's runner, the refreshed test card and these notes, which change no figure. Its whole bench draws are the `signoff sim signoff/slarim.toml whole --corner typical,slow,fast --samples 5` run made on commit dddfaef, whose blocks and whole bench are those of commit 63848d6 (the one change since, a space taken out of the RF level expression, leaves the mixer gain at 12.845 dB).
+
+Two faults of the first model that the calibration draws found are mended. The fit took the offset and the DAC terms from the output under the 1 kohm load, and the model added them ahead of its output resistance, so its offset before trim fell about 5 % short of the record's. Both now take them back to the open output. The draws run with gear steps at reltol 1e-6 and 1 ps, because at the default tolerance the 2.1 V output common mode let Newton stop up to about 5 mV off the differential output.
 
 ### Planted fault
 
@@ -201,6 +207,8 @@ One ngspice thread a run, extracted core and every other block on the schematic.
 | noise | 167 ns and four .noise points | 142 to 163 s elapsed a run, from its log (its analysis count covers only the .noise part) | | 3 |
 | startup | 2.3 us | 5 to 7 s wall a run, from its run folder's file times | | 3 |
 | stability | .ac and two operating points a loop | under 1.1 s a loop | | 3 |
+| record-linearity, record-lo | the fit at three corners, 46 or 13 model runs a corner, and three or two mixer bench points a corner | 33 and 25 CPU minutes, 12 and 11 minutes wall (first runs of the targets, on the fit of commit 8301761) | | outside CI |
+| record-calibration | the fit, 150 comparator samples, 615 model draws of 40 ns through d_cosim | 918 s of ngspice CPU for the draws, 346 s wall on 3 workers; the fit and the samples about 15 minutes wall on 8 cores (commit 63848d6) | | outside CI |
 | model | block runs (operating points, DC sweeps, .ac, a 5 ns LO run from the operating point), the mixer bench and the model's 8 ns run | 229 to 257 s a corner, of which the mixer bench 126 to 136 s, the LO run 79 to 94 s, the other block runs 20 to 35 s and the model 0.3 s (`signoff sim` of commit e9c6671, three corners side by side on a machine shared with other runs) | | 3, and 1 more for the planted fault |
 | powerup | 120 ns, no LO | 20 to 30 s (23 s alone at slow), from signoff sim of commit 8577c0d with 20 draws a corner at -j 2; 8 to 58 s in the CI run of commit aeeae52 | 7,700 | 3 nominal and 60 mismatch |
 
