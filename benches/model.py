@@ -432,7 +432,7 @@ def fit(folder, header, netlist):
     # impedance, against the current that enters the stack. The floating sources count half the
     # differential current, as the load's own impedance does. The RF collectors carry 122.5 GHz
     # alone, so their share at that frequency is a constant of gm_rf, and only the nodes between
-    # the rows, which carry both sidebands, keep a pole.
+    # the rows, which carry both sidebands, keep a low-pass.
     impedance = {frequency: values["load"] for frequency, values in ac["load"].items()}
     upper = {frequency: values["load"] / impedance[frequency] for frequency, values in ac["x"].items()}
     upper = {frequency: value / upper[IF_HZ] for frequency, value in upper.items()}

@@ -214,16 +214,16 @@ One ngspice thread a run, extracted core and every other block on the schematic.
 
 The 90 ns of power-up added before the LO cost the mixer bench about a fifth more time points (27,800 to 28,800 against 23,400 to 24,300), and the dac bench, which now powers up once for each code, about twice its points (about 84,000 against 39,500 to 40,700). The whole bench's two-period offset windows added 6 ns with the LO running, about 8 to 15 % of its points against the CI run of commit 13c1b07. The whole bench misses the 6 CPU minute aim at typical by 57 to 77 % on that machine, and by about 45 % in the run of commit 1ab7232. The 20 ns of bias settling before the LO added about 1 % of time points. Before the gain window grew from one to two IF periods it took 466 to 596 s in CI (commit 4671119). The looser step control for the search met the aim (274 to 327 s at typical in the CI run of commit a94ec52) but read the offset of mismatch draws wrong (see the benches above).
 
-| CI phase | Wall time, commit 13c1b07 | Wall time, commit aeeae52 | Wall time, commit 7c3baf0 |
-|---|---|---|---|
-| Set-up, the SAR library, the layout and the probes | 19 s | about 40 s | about 12 s |
-| Sign-off runs of the models configuration | 2037 s | 2756 s | 2629 s |
-| Its planted fault | 188 s | 291 s | 283 s |
-| The core configuration, DRC, LVS, extraction, runs and fault | 102 s | 235 s | 131 s |
-| The tests | 84 s | 302 s | 206 s (141 tests) |
-| All of `.ci/run` | 40.5 min | 60 min | 54.4 min |
+| CI phase | Wall time, commit 13c1b07 | Wall time, commit aeeae52 | Wall time, commit 7c3baf0 | Wall time, commit 64dc290 |
+|---|---|---|---|---|
+| Set-up, the SAR library, the layout and the probes | 19 s | about 40 s | about 12 s | about 28 s, with the model compiled |
+| Sign-off runs of the models configuration | 2037 s | 2756 s | 2629 s | 2834 s |
+| Its planted fault | 188 s | 291 s | 283 s | 328 s, two faults |
+| The core configuration, DRC, LVS, extraction, runs and fault | 102 s | 235 s | 131 s | 158 s |
+| The tests | 84 s | 302 s | 206 s (141 tests) | 216 s (190 tests) |
+| All of `.ci/run` | 40.5 min | 60 min | 54.4 min | 59.4 min |
 
-The phases come from a time stamp on each line of the run's output. The run of commit 7c3baf0 had the machine to itself and ended SIGNOFF OPEN for the models configuration, with only pending items failing, and SIGNOFF PASS for the core; in it the whole bench took 658 to 866 s of analysis time a run and the power-up bench 23 to 39 s (ngspice's counts in the run logs). It is within the 70 minute bound and over the 30 minute aim; the models configuration alone takes 44 minutes. The run of commit aeeae52 shared the machine with the offset record at the lowest priority, and its last 8 minutes with a second CI run, so its times are an upper bound; in it the whole bench took 540 to 951 s a run. It ended SIGNOFF FAIL on the two power-up draws that stop, now in the pending list. The set-up time is that of a machine whose packages were already installed. The run on commit a94ec52, with the search at trtol 70, took 30.1 minutes, with the models configuration's runs at 1424 s, and the run on commit 1ab7232 took 38.1 minutes.
+The phases come from a time stamp on each line of the run's output. The run of commit 64dc290 had the machine to itself and ended SIGNOFF OPEN for the models configuration, with only the logic benches and the flow failing, all of them pending, and SIGNOFF PASS for the core. In it the model bench took 265 to 288 CPU s a corner by its own count (the mixer bench 134 to 152 s and the LO run 85 to 112 s of that), and the whole bench 662 to 835 s of analysis time a run. The model, its fault and the tests added about 5 minutes against the run of commit 7c3baf0, and the run is within the 70 minute bound and over the 30 minute aim. The run of commit 7c3baf0 had the machine to itself and ended SIGNOFF OPEN for the models configuration, with only pending items failing, and SIGNOFF PASS for the core; in it the whole bench took 658 to 866 s of analysis time a run and the power-up bench 23 to 39 s (ngspice's counts in the run logs). It is within the 70 minute bound and over the 30 minute aim; the models configuration alone takes 44 minutes. The run of commit aeeae52 shared the machine with the offset record at the lowest priority, and its last 8 minutes with a second CI run, so its times are an upper bound; in it the whole bench took 540 to 951 s a run. It ended SIGNOFF FAIL on the two power-up draws that stop, now in the pending list. The set-up time is that of a machine whose packages were already installed. The run on commit a94ec52, with the search at trtol 70, took 30.1 minutes, with the models configuration's runs at 1424 s, and the run on commit 1ab7232 took 38.1 minutes.
 
 ### Where the whole bench's time goes
 
