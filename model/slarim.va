@@ -78,8 +78,9 @@ module slarim(vcc, gnd, vdd_logic, rfp, rfn, lo_ip, lo_in, lo_qp, lo_qn, ifp, if
         // Each row multiplies the current by the tanh of its LO, so the product of the two rows carries
         // twice the LO. The RF collectors carry the RF alone, so their loss is a part of gm_rf. The
         // nodes between the rows carry the RF moved by the LO, 61.5 and 183.5 GHz, so they keep a
-        // second-order low-pass and a delay, the transit of both rows. The delay shifts the two sidebands against the upper
-        // row's LO by different phases. It is a second-order all-pass, because OpenVAF has no absdelay.
+        // second-order low-pass and a delay, the transit of both rows. The delay shifts the two
+        // sidebands against the upper row's LO by different phases. It is a second-order all-pass,
+        // because OpenVAF has no absdelay.
         I(lo_ip, gnd) <+ V(lo_ip, gnd) / r_lo;
         I(lo_in, gnd) <+ V(lo_in, gnd) / r_lo;
         I(lo_qp, gnd) <+ V(lo_qp, gnd) / r_lo;
