@@ -125,40 +125,21 @@ def top_deck(title, header, netlist, control, **params):
 
 def run(folder, deck_text, extra_osdi=()):
     """Runs one deck in its own folder and returns its log; any failed analysis fails the bench."""
-    folder = Path(folder).resolve()
-    folder.mkdir(parents=True, exist_ok=True)
-    stability.spiceinit(folder)
-    if extra_osdi:
-        with open(folder / ".spiceinit", "a") as spiceinit:
-            spiceinit.writelines(f"osdi {Path(path).resolve()}\n" for path in extra_osdi)
-    (folder / "run.sp").write_text(deck_text)
-    environment = os.environ | {"SPICE_USERINIT_DIR": str(folder), "PDK": "ihp-sg13g2"}
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    with open(folder / "run.log", "w") as log, open(folder / "messages.log", "w") as messages:
-        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment, stdout=log, stderr=messages)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    CPU_SECONDS[folder.name] = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
-    text = (folder / "run.log").read_text(errors="replace")
-    if done.returncode != 0:
-        raise ModelError(f"ngspice failed in {folder} with exit code {done.returncode}")
     try:
-        stability.check_log(text, folder / "run.log")
-        stability.check_log((folder / "messages.log").read_text(errors="replace"), folder / "messages.log")
+        return stability.run_deck(folder, deck_text, extra_osdi)
     except stability.StabilityError as error:
         raise ModelError(str(error)) from None
-    return text
+    finally:
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        CPU_SECONDS[Path(folder).name] = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
 
 
 def printed(text, name):
-    for line in text.splitlines():
-        words = line.split()
-        if len(words) == 3 and words[0] == name and words[1] == "=":
-            return float(words[2])
-    raise ModelError(f"the run printed no {name}")
-
-
-
-
+    try:
+        return stability.printed(text, name)
+    except stability.StabilityError as error:
+        raise ModelError(str(error)) from None
 
 
 def one_point(folder, name, columns):
@@ -561,6 +542,18 @@ def read_card(path):
     return parameters
 
 
+LO_SOURCES = """\
+* LO PHASES, 50 OHM EACH
+vlip lo_emfip 0 sin(0 {alo} 61g {lo_delay} 0 0)
+vlin lo_emfin 0 sin(0 {alo} 61g {lo_delay} 0 180)
+vlqp lo_emfqp 0 sin(0 {alo} 61g {lo_delay} 0 90)
+vlqn lo_emfqn 0 sin(0 {alo} 61g {lo_delay} 0 270)
+rlip lo_emfip lo_ip 50
+rlin lo_emfin lo_in 50
+rlqp lo_emfqp lo_qp 50
+rlqn lo_emfqn lo_qn 50
+"""
+
 MODEL_DECK = """\
 Slarim model, conversion gain
 .param vdd=3.3 vdd_logic=1.2 prf_dbm={prf_dbm} alo={alo} lo_delay=1n rf_delay=1n
@@ -576,16 +569,7 @@ vrfn rf_emfn 0 sin(0 {{arf}} 122.5g {{rf_delay}} 0 180)
 rrfp rf_emfp rfp 50
 rrfn rf_emfn rfn 50
 
-* LO PHASES, 50 OHM EACH
-vlip lo_emfip 0 sin(0 {{alo}} 61g {{lo_delay}} 0 0)
-vlin lo_emfin 0 sin(0 {{alo}} 61g {{lo_delay}} 0 180)
-vlqp lo_emfqp 0 sin(0 {{alo}} 61g {{lo_delay}} 0 90)
-vlqn lo_emfqn 0 sin(0 {{alo}} 61g {{lo_delay}} 0 270)
-rlip lo_emfip lo_ip 50
-rlin lo_emfin lo_in 50
-rlqp lo_emfqp lo_qp 50
-rlqn lo_emfqn lo_qn 50
-
+{lo_sources}
 * IF LOAD, SUPPLIES AND RESET CODE
 rif ifp ifn 1k
 cif ifp ifn 200f
@@ -614,7 +598,8 @@ echo "lo_delay $&lo_delay" >> stimulus.txt
 
 def model_gain(folder, osdi, parameters, prf_dbm=-34, alo=LO_AVAILABLE):
     """The model's conversion gain in dB, read as the mixer bench reads the transistors'."""
-    run(folder, MODEL_DECK.format(prf_dbm=prf_dbm, alo=alo, card=model_card(parameters)), extra_osdi=[osdi])
+    run(folder, MODEL_DECK.format(prf_dbm=prf_dbm, alo=alo, card=model_card(parameters), lo_sources=LO_SOURCES),
+        extra_osdi=[osdi])
     data = measure.read_wrdata(folder / "mixer.txt", ["if"])
     levels = post.stimulus(folder, "stimulus.txt")
     window = tuple(levels["lo_delay"] + offset for offset in post.CONVERSION)

@@ -235,10 +235,14 @@ def spiceinit(folder):
     (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
-def simulate(folder, deck_text):
-    """Runs one deck in folder and returns the two runs and the log."""
+def run_deck(folder, deck_text, extra_osdi=()):
+    """Runs one deck in folder, with more compiled models if given, and returns its log."""
+    folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     spiceinit(folder)
+    if extra_osdi:
+        with open(folder / ".spiceinit", "a") as lines:
+            lines.writelines(f"osdi {Path(path).resolve()}\n" for path in extra_osdi)
     (folder / "run.sp").write_text(deck_text)
     environment = os.environ | {"SPICE_USERINIT_DIR": str(folder), "PDK": "ihp-sg13g2"}
     # The messages go to their own file, because ngspice writes them into the middle of printed lines.
@@ -249,6 +253,12 @@ def simulate(folder, deck_text):
         raise StabilityError(f"ngspice failed in {folder} with exit code {result.returncode}")
     check_log(text, folder / "run.log")
     check_log((folder / "messages.log").read_text(errors="replace"), folder / "messages.log")
+    return text
+
+
+def simulate(folder, deck_text):
+    """Runs one deck in folder and returns the two runs and the log."""
+    text = run_deck(folder, deck_text)
     return read_runs(folder), text
 
 

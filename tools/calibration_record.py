@@ -234,16 +234,7 @@ ndut vcc 0 vdd_logic rfp rfn lo_ip lo_in lo_qp lo_qn ifp ifn clk c5 c4 c3 c2 c1 
 rrfp rfp 0 50
 rrfn rfn 0 50
 
-* LO PHASES, 50 OHM EACH
-vlip lo_emfip 0 sin(0 {{alo}} 61g {{lo_delay}} 0 0)
-vlin lo_emfin 0 sin(0 {{alo}} 61g {{lo_delay}} 0 180)
-vlqp lo_emfqp 0 sin(0 {{alo}} 61g {{lo_delay}} 0 90)
-vlqn lo_emfqn 0 sin(0 {{alo}} 61g {{lo_delay}} 0 270)
-rlip lo_emfip lo_ip 50
-rlin lo_emfin lo_in 50
-rlqp lo_emfqp lo_qp 50
-rlqn lo_emfqn lo_qn 50
-
+{lo_sources}
 * A sine source sets no breakpoint where it starts, so this corner puts one at the LO start.
 vlo_start lo_start 0 pwl(0 0 {{lo_delay}} 0 {{lo_delay+1p}} 1)
 rlo_start lo_start 0 1k
@@ -288,7 +279,8 @@ def logic_text():
 
 
 def draw_deck(parameters, corner_lines):
-    return DECK.format(alo=model.LO_AVAILABLE, lo_delay=f"{LO_DELAY:g}", release=f"{LO_DELAY + post.RELEASE:g}",
+    return DECK.format(lo_sources=model.LO_SOURCES, alo=model.LO_AVAILABLE, lo_delay=f"{LO_DELAY:g}",
+                       release=f"{LO_DELAY + post.RELEASE:g}",
                        card=model.model_card(parameters).strip(), logic=logic_text(), corner="\n".join(corner_lines),
                        step=f"{STEP:g}", stop=f"{LO_DELAY + TRIMMED[1]:g}")
 
