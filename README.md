@@ -57,7 +57,7 @@ The core is drawn (`layout/core.py`, below) and every figure of this table comes
 
 The two model rows come from `signoff sim signoff/slarim.toml model` of commit e9c6671 at the three corners, and the CI run of commit 64dc290 gave the same figures: the Verilog-A model, fitted from block runs at each corner, read 12.75, 10.38 and 14.73 dB against 12.85, 10.77 and 14.22 dB for the settled mixer bench on the extracted core (design notes, model).
 
-The records that CI cannot carry run the fitted model, each as a make target whose result is committed in `doc/` with the transistor runs that it is compared with. Over RF power from -50 to -5 dBm the model's input 1 dB point is -16.9, -17.2 and -16.5 dBm at typical, slow and fast, and it stays within 0.51 dB of the mixer bench at -34 dBm, -22 dBm and near that point (`doc/linearity_record.md`). Over LO drive it holds only near the 300 mV that it is fitted for, and reads up to 2.1 dB above the transistors with the LO halved (`doc/lo_record.md`). The calibration of 200 model draws a corner through the model's DAC and comparator and the SAR logic in d_cosim, with the offset, reach and comparator offset resampled from transistor runs, ends every draw within 16 cycles and leaves at most 8.75, 8.50 and 10.21 mV after trim, with none beyond 20 mV (0 of 200 a corner, 0 to 1.8 % at 95 %), and on the sign-off's seeds 1 to 5 it ends on the whole bench's code or one code away (`doc/calibration_record.md`).
+The records that CI cannot carry run the fitted model, each as a make target whose result is committed in `doc/` with the transistor runs that it is compared with. Over RF power from -50 to -5 dBm the model's input 1 dB point is -16.9, -17.2 and -16.5 dBm at typical, slow and fast, and it stays within 0.51 dB of the mixer bench (extracted core) at -34 dBm, -22 dBm and near that point (`doc/linearity_record.md`). Over LO drive it holds only near the 300 mV that it is fitted for, and reads up to 2.1 dB above the transistors (extracted core) with the LO halved (`doc/lo_record.md`). The calibration of 200 model draws a corner through the model's DAC and comparator and the SAR logic in d_cosim, with the offset, reach and comparator offset resampled from transistor runs, ends every draw within 16 cycles and leaves at most 8.75, 8.50 and 10.21 mV after trim, with none beyond 20 mV (0 of 200 a corner, 0 to 1.8 % at 95 %), and on the sign-off's seeds 1 to 5 it ends on the whole bench's code or one code away (`doc/calibration_record.md`).
 
 The drawn core passes DRC and LVS, and `signoff run signoff/core.toml` gave SIGNOFF PASS in the same CI run. In that run the models configuration ended SIGNOFF OPEN: all that failed stands in the pending list, the logic's benches and the flow, which are not built yet, so the part is not signed off. The sign-off run that `.ci/run` made on a clean clone of commit 64dc290 ended the same way, with the model rows met (model_gain 0.09, 0.39 and 0.51 dB, the model's own gain 12.75 dB at typical) and both planted circuit faults caught. The untrimmed offset over 50 draws a corner is recorded in `doc/offset_record.md`: 27.0 to 28.8 mV sigma, over the architecture's trim budget of 60 mV at three sigma (pending), with no draw beyond the trim's reach. The crossings that the locked corners do not pair are in `doc/crossings.md`, where every row that they run is met with the settled benches. The plots show the whole bench at typical, without and with mismatch, from an earlier run (commit 13c1b07, LO at 120 ns and reset released 3 ns after it) and are made by `tools/plot_whole.py`.
 

@@ -94,7 +94,7 @@ The comparator's offset and delay are parameters that the run which uses them se
 
 - **Floating injection counts half the current.** A floating current source between the two loads sees twice the single-ended resistance, so its transfer counts half the differential collector current. The first fit mixed the two counts and put a pole of the stacked nodes at 39 GHz. Every transfer is now taken in the floating count, with the RF collector current halved.
 - **Tanh fit of a degenerated pair.** A tanh fitted over the whole DC sweep of the RF pair read 16.5 mS against a slope of 13.9 mS at zero, because the degenerated pair stays linear longer than a tanh. The slope is now the linear term of a cubic through the points near zero, and only the voltage scale of the compression is fitted.
-- **Model gain high with a held stack.** With the stacked nodes as one factor at 122.5 GHz and the tanh product of the two rows, the model read 14.28 dB at typical against 12.85 dB for the transistors (first model bench run, `signoff sim` at typical). A transient of the transistors with the device currents saved showed why: the lower row passes the RF to its collectors at 0.94 and 0.89 of ideal switching for the two sidebands, and the output is 0.45 of the RF collector current against 0.64 for ideal switching. The nodes between the rows carry 61.5 and 183.5 GHz, not 122.5 GHz, and lag by about 1 ps, so the two sidebands reach the upper row with different phases against its LO. With the same netlist, a pole between the rows alone read 14.70 dB, and a pole with the upper row's own delay 14.09 dB (scratch fits in the model bench's functions). With a second-order low-pass fitted to the injection's level and phase together and the lower row's transit added as a delay between the rows, the model reads within 0.6 dB of the transistors at the three corners (see below).
+- **Model gain high with a held stack.** With the stacked nodes as one factor at 122.5 GHz and the tanh product of the two rows, the model read 14.28 dB at typical against 12.85 dB for the transistors (first model bench run, `signoff sim` at typical). A transient of the transistors with the device currents saved showed why: the lower row passes the RF to its collectors at 0.94 and 0.89 of ideal switching for the two sidebands, and the output is 0.45 of the RF collector current against 0.64 for ideal switching. The nodes between the rows carry 61.5 and 183.5 GHz, not 122.5 GHz, and lag by about 1 ps, so the two sidebands reach the upper row with different phases against its LO. With the same netlist, a pole between the rows alone read 14.70 dB, and a pole with the upper row's own delay 14.09 dB (scratch fits in the model bench's functions). With a second-order low-pass fitted to the injection's level and phase together and the lower row's transit added as a delay between the rows, the model reads within 0.6 dB of the transistors at the three corners (see below). The missed forms are recorded as attempts 1 to 3 of model_gain in `doc/attempts/`.
 - **Gain at the quad junctions.** The LO's share at the junctions, from the steering .ac, is 0.96 at every corner, so the soft switching of the 300 mV LO (2.9 dB drop with the LO halved) is mostly the tanh of the steering, whose scale is 82 to 96 mV against 52 mV for an ideal pair.
 
 ### Fit at the corners
