@@ -1,9 +1,9 @@
 # Slarim
 
-Slarim is a 122 GHz subharmonic down-conversion mixer IP for a single-chip radar distance and speed sensor in IHP SG13G2. It mixes a 122.5 GHz RF input with twice a 61 GHz LO to a 500 MHz IF, in a stacked Gilbert cell of npn13G2 whose two rows of switching quads take the 0/180 and 90/270 LO phases. At start-up a six-bit successive-approximation loop trims the IF offset, LO self-mixing included, with a current DAC on the core loads. The search logic is SystemVerilog, run in ngspice through d_cosim.
+Slarim is a 122 GHz subharmonic down-conversion mixer IP for a single-chip radar distance and speed sensor in IHP SG13G2. It mixes a 122.5 GHz RF input with twice a 61 GHz LO to a 500 MHz IF, in a stacked Gilbert cell of npn13G2 whose two rows of switching quads take the 0/180 and 90/270 LO phases. At start-up a six-bit successive-approximation loop trims the IF offset, LO self-mixing included, with a current DAC on the core loads. The search logic is SystemVerilog, run in ngspice through d_cosim. The trim holds at the temperature and supply at which it ran. With the code held, a change across the temperature range was seen to move the offset beyond the specification's 20 mV, so the trim must be repeated after such a change. A reset of the search logic repeats the calibration.
 
 ```
-  lo_ip lo_in lo_qp lo_qn   (4 x 50 ohm, 300 mV peak, 0/180/90/270)
+  lo_ip lo_in lo_qp lo_qn   (each 300 mV peak open-circuit behind 50 ohm, 0/180/90/270)
      |     |     |     |
   +--------------------------+
   | lo_input: cap_cmim, rppd |
@@ -25,7 +25,7 @@ Slarim is a 122 GHz subharmonic down-conversion mixer IP for a single-chip radar
 
 ## Results
 
-The core is drawn (`layout/core.py`, below) and every figure of this table comes from its extracted netlist, with every other block on the schematic. The figures were read from the sign-off run that `.ci/run` made on a clean clone of commit 7c3baf0, at the three corners of the locked limits (typical: tt, 3.3 V, 27 C; slow: ss, 3.135 V, -20 C, wcs passives and HBT; fast: ff, 3.465 V, 85 C, bcs). Every short bench powers up for 160 ns before its LO starts and every figure passed its settling check over two half-windows. Mismatch rows use 5 fixed seeds a corner, the comparator 15 and the power-up 20.
+The core is drawn (`layout/core.py`, below) and every figure of this table comes from its extracted netlist, with every other block on the schematic. The figures were read from the sign-off run that `.ci/run` made on a clean clone of commit 7c3baf0, at the three corners of the locked limits (typical: tt, 3.3 V, 27 C; slow: ss, 3.135 V, -20 C, wcs passives and HBT; fast: ff, 3.465 V, 85 C, bcs). Every short bench powers up for 160 ns before its LO starts and every figure passed its settling check over two half-windows. Mismatch rows use 5 fixed seeds a corner, the comparator 15 and the power-up 20. The whole bench drives the code and busy pins from ideal output bridges of d_cosim with 50 ps edges, not from kit cells, and Pins and operating conditions gives the drive that the part needs there.
 
 | Row | Limit | Typical | Slow | Fast | Bench | Status |
 |---|---|---|---|---|---|---|
@@ -67,6 +67,25 @@ The drawn core passes DRC and LVS, and `signoff run signoff/core.toml` gave SIGN
 ![whole bench at typical with mismatch](doc/whole_typical_mismatch.png)
 
 Rows that are not met or not built yet stand in `signoff/pending`, each with its reason.
+
+## Pins and operating conditions
+
+The part works from -20 to 85 C. The search logic and the shifters' low side run from vdd_logic.
+
+| Pin | Direction | Level | Drive or load |
+|---|---|---|---|
+| vcc, gnd | supply | 3.3 V within 5 % | |
+| vdd_logic | supply | 1.2 V (1.08 V at slow, 1.32 V at fast) | |
+| rfp, rfn | in | 122.5 GHz | 50 ohm a side, 100 ohm differential |
+| lo_ip, lo_in, lo_qp, lo_qn | in | 61 GHz at 0, 180, 90 and 270 degrees, 300 mV peak open-circuit (EMF) each | 50 ohm each |
+| ifp, ifn | out | 500 MHz differential | 1 kohm parallel with 200 fF |
+| clk | in | 1.2 V logic, 500 MHz | 50 ohm source with 50 ps edges in the project's runs |
+| c5 to c0 (code), busy | in | 1.2 V logic | sg13g2_buf_4 or stronger, from vdd_logic |
+| cmp | out | 1.2 V logic | the search logic's decision input |
+
+A generator set to 300 mV peak into a matched 50 ohm load gives each LO phase twice the drive in the table, and twice that drive lowers the gain below the specification's 6 dB at slow and 85 C.
+
+Every code pin and busy must be driven from vdd_logic by sg13g2_buf_4 or stronger. Each code pin is the source of a common-gate hv NMOS in `level_up`, which pulls the shifter's 3.3 V node down against a keeper, so the pin's driver must sink that node's current until the keeper lets go. Liberty timing into the pin's capacitance does not show this current. At slow, sg13g2_buf_1 does not clear a code bit, and the bit's DAC current never returns. With sg13g2_buf_2 a search at slow was seen to end beyond 20 mV, because the IF was still recovering from a falling bit when the deciding evaluation started and the comparator dropped that bit. The clock pin sinks its node's current in the same way, and the project's runs drive it from the source that the table gives.
 
 ## Commands
 
