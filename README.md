@@ -85,7 +85,7 @@ The part works from -20 to 85 C. The search logic and the shifters' low side run
 
 A generator set to 300 mV peak into a matched 50 ohm load gives each LO phase twice the drive in the table, and twice that drive lowers the gain below the specification's 6 dB at slow and 85 C.
 
-Every code pin and busy must be driven from vdd_logic by sg13g2_buf_4 or stronger. Each code pin is the source of a common-gate hv NMOS in `level_up`, which pulls the shifter's 3.3 V node down against a keeper, so the pin's driver must sink that node's current until the keeper lets go. Liberty timing into the pin's capacitance does not show this current. At slow, sg13g2_buf_1 does not clear a code bit, and the bit's DAC current never returns. With sg13g2_buf_2 a search at slow was seen to end beyond 20 mV, because the IF was still recovering from a falling bit when the deciding evaluation started and the comparator dropped that bit. The clock pin sinks its node's current in the same way, and the project's runs drive it from the source that the table gives.
+The code and busy pins need the drive that the table gives. Each code pin is the source of a common-gate hv NMOS in `level_up`, which pulls the shifter's 3.3 V node down against a keeper, so the pin's driver must sink that node's current until the keeper lets go. Liberty timing into the pin's capacitance does not show this current. At slow, sg13g2_buf_1 does not clear a code bit, and the bit's DAC current never returns. With sg13g2_buf_2 a search at slow was seen to end beyond 20 mV, because the IF was still recovering from a falling bit when the deciding evaluation started and the comparator dropped that bit. The clock pin sinks its node's current in the same way, and the project's runs drive it from the source that the table gives.
 
 ## Commands
 
